@@ -82,42 +82,71 @@ def sensitivity(current_up, current_down, resistance_up, resistance_down):
 NUMBER = r"([0-9.]+(?:[eE][-+]?[0-9]+)?)"
 
 
+STRING_WIDTHS = {"sky130_fd_pr__res_high_po_1p41": 1.41, "sky130_fd_pr__res_high_po_0p35": 0.35,
+                 "sky130_fd_pr__res_high_po": None}
+
+
+def string_device(tokens):
+    """True for a res_high_po from a string tap to a tap, T or VSS (not the degeneration)."""
+    if len(tokens) < 5 or tokens[4].lower() not in ("sky130_fd_pr__res_high_po_1p41",
+                                                     "sky130_fd_pr__res_high_po"):
+        return False
+    ends = {tokens[1].lower(), tokens[2].lower()}
+    return all(re.fullmatch(r"s\d+|t|vss", end) for end in ends)
+
+
 def string_segments(netlist):
-    """(w, l) of every xrs* segment in ztc_core."""
+    """(w, l) of every string segment in ztc_core, found by its nets.
+
+    The width comes from w= or from the kit's fixed-width device name, since
+    the extracted netlist renames every instance and gives no w.
+    """
     first, last = spice.subckt_span(netlist, "ztc_core")
     segments = []
     for line in netlist.splitlines()[first + 1:last]:
         tokens = line.split()
-        if not tokens or not tokens[0].lower().startswith("xrs"):
+        if not string_device(tokens):
             continue
         sizes = dict(re.findall(r"\b([wl])\s*=\s*" + NUMBER + r"(?=\s|$)", line, re.IGNORECASE))
         sizes = {key.lower(): float(value) for key, value in sizes.items()}
+        if "w" not in sizes and STRING_WIDTHS.get(tokens[4].lower()):
+            sizes["w"] = STRING_WIDTHS[tokens[4].lower()]
         if set(sizes) != {"w", "l"}:
             raise spice.BenchError(f"string segment without numeric w and l: {line.strip()}")
         segments.append((sizes["w"], sizes["l"]))
     if not segments:
-        raise spice.BenchError("no xrs segment in ztc_core")
+        raise spice.BenchError("no string segment in ztc_core")
     return segments
 
 
 def scalable_string(netlist):
-    """The netlist with every xrs* length multiplied by the parameter string_scale."""
+    """The netlist with every string segment's length multiplied by the parameter string_scale."""
     first, last = spice.subckt_span(netlist, "ztc_core")
     lines = netlist.splitlines()
     for index in range(first + 1, last):
-        tokens = lines[index].split()
-        if tokens and tokens[0].lower().startswith("xrs"):
+        if string_device(lines[index].split()):
             lines[index] = re.sub(r"\bl\s*=\s*" + NUMBER + r"(?=\s|$)", r"l={\1*string_scale}",
                                   lines[index], flags=re.IGNORECASE)
     return "\n".join(lines) + "\n"
+
+
+def high_device(netlist):
+    """Instance name, gate net and model of M_HI, the nfet from D with its gate on T."""
+    first, last = spice.subckt_span(netlist, "ztc_core")
+    for line in netlist.splitlines()[first + 1:last]:
+        tokens = line.split()
+        if (len(tokens) > 5 and tokens[5].lower() == "sky130_fd_pr__nfet_01v8"
+                and tokens[1].lower() == "d" and tokens[2].lower() == "t"):
+            return tokens[0].lower(), tokens[2].lower(), tokens[5].lower()
+    raise spice.BenchError("no nfet from D with its gate on T in ztc_core")
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(settings, netlist_path, top_path, gate, model):
-    vth = f"@m.xdut.xcore.xmhi.m{model}[vth]"
+def deck(settings, netlist_path, top_path, high, gate, model):
+    vth = f"@m.xdut.xcore.{high}.m{model}[vth]"
     lets = "\n".join(f"let iout{k} = -vout{k}#branch" for k in range(OUTPUTS))
     currents = " ".join(f"iout{k}" for k in range(OUTPUTS))
     branches = " ".join(f"vout{k}#branch" for k in range(OUTPUTS))
@@ -169,13 +198,12 @@ wrdata shorter.txt {currents}
 def main():
     settings, folder, vdd, netlist = spice.bench_inputs()
     segments = string_segments(netlist)
-    mhi = spice.instance_tokens(netlist, "ztc_core", "xmhi")
-    gate, model = mhi[2].lower(), mhi[5].lower()
+    high, gate, model = high_device(netlist)
 
     netlist_path = folder / "cells_scaled.sp"
     netlist_path.write_text(scalable_string(netlist))
 
-    spice.run(folder, "drift", deck(settings, netlist_path.name, "top.sp", gate, model))
+    spice.run(folder, "drift", deck(settings, netlist_path.name, "top.sp", high, gate, model))
 
     sweep = spice.read_table(folder / "sweep.txt")
     temps = spice.column(sweep, "temp-sweep")

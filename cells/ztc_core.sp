@@ -15,26 +15,26 @@ xmlo1  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=
 * String
 * ------------------------------------------------------------------------------
 * 20 equal segments, 1.41 um wide so poly CD stays small against the sheet spread
-xrs1   T    S19  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs2   S19  S18  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs3   S18  S17  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs4   S17  S16  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs5   S16  S15  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs6   S15  S14  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs7   S14  S13  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs8   S13  S12  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs9   S12  S11  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs10  S11  S10  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs11  S10  S9   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs12  S9   S8   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs13  S8   S7   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs14  S7   S6   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs15  S6   S5   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs16  S5   S4   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs17  S4   S3   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs18  S3   S2   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs19  S2   S1   VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
+xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
 
 * ------------------------------------------------------------------------------
 * Feedback device and compensation
@@ -42,10 +42,10 @@ xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
 * overdrive near 0.25 V with 0.15 V across the degeneration keeps D inside its window
 * degeneration caps the input current, so the loop has no second state at the rail
 xmf    PIN  D    SF   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrf    SF   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=64
+xrf    SF   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=64
 * copy of xmf, biases the cascode gate
 xmfb   PCB  D    SFB  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrfb   SFB  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=64
+xrfb   SFB  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=64
 
 * dominant pole at D
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58

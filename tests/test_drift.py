@@ -116,14 +116,16 @@ xrs9 A B B sky130_fd_pr__res_high_po w=2 l=9
 .subckt ztc_core VDD VSS ENI ENB IBANK ICASC ITHR
 xmhi  D  T  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16
 xrs1  T  S1 VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
-xrs2  S1 VSS VSS sky130_fd_pr__res_high_po L=11 W=1.41
+xrs2  S1 S2 VSS sky130_fd_pr__res_high_po L=11 W=1.41
+X17   S2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12.5
 xrf   SF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=64
+X3    SFB VSS VSS sky130_fd_pr__res_high_po_0p35 l=64
 .ends ztc_core
 """
 
 
 def test_string_segments_of_ztc_core_only():
-    assert drift.string_segments(NETLIST) == [(1.41, 23.5), (1.41, 11.0)]
+    assert drift.string_segments(NETLIST) == [(1.41, 23.5), (1.41, 11.0), (1.41, 12.5)]
 
 
 def test_string_segment_without_a_number():
@@ -136,8 +138,17 @@ def test_scalable_string_touches_segment_lengths_only():
     assert lines[5].endswith("l=16")
     assert "l={23.5*string_scale}" in lines[6] and "w=1.41" in lines[6]
     assert "l={11*string_scale}" in lines[7]
+    assert "l={12.5*string_scale}" in lines[8]
     assert lines[2].endswith("l=9")
-    assert lines[8].endswith("l=64")
+    assert lines[9].endswith("l=64") and lines[10].endswith("l=64")
+
+
+def test_high_device_found_by_its_nets():
+    assert drift.high_device(NETLIST) == ("xmhi", "t", "sky130_fd_pr__nfet_01v8")
+    renamed = NETLIST.replace("xmhi  D  T", "X41 D T")
+    assert drift.high_device(renamed)[0] == "x41"
+    with pytest.raises(spice.BenchError):
+        drift.high_device(NETLIST.replace("xmhi  D  T", "xmhi  D  S1"))
 
 
 # ------------------------------------------------------------------------------

@@ -142,6 +142,19 @@ def settle_time(record, start, end):
     return last - start
 
 
+def overshoot(record, start, end):
+    """Largest excess of any output over its own final value during one on-phase, in %."""
+    time = record["time"]
+    targets = finals(time, record, end)
+    if not alive(targets):
+        return DEAD_PCT
+    inside = (time >= start) & (time <= end)
+    worst = 0.0
+    for name, final in zip(OUTPUTS, targets):
+        worst = max(worst, (float(np.max(record[name][inside])) - final) / final * 100)
+    return worst
+
+
 def ready_rise(record, level, start, end):
     time, ready = record["time"], record["ready"]
     if np.interp(start, time, ready) > level:
@@ -195,6 +208,7 @@ def figures(record, vdd):
         rise = ready_rise(record, level, start, end)
         result[f"settle{suffix}_us"] = DEAD_US if settle is None else settle * 1e6
         result[f"ready{suffix}_us"] = DEAD_US if rise is None else (rise - start) * 1e6
+    result["overshoot_pct"] = overshoot(record, *phases[0])
     result["ready_error_pct"] = max(ready_error(record, level, start, end)
                                     for start, end in phases)
     return result
@@ -230,7 +244,7 @@ def main(argv):
         return 1
 
     for name in ("settle_us", "ready_us", "settle_repulse_us", "ready_repulse_us",
-                 "ready_error_pct"):
+                 "ready_error_pct", "overshoot_pct"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

@@ -25,7 +25,7 @@ xmrst  RG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1.0 ad=0.203 as=0.203 pd=1
 * ------------------------------------------------------------------------------
 
 * one sink unit and one cascode unit of the bank
-xmrepc CMP NCASC XR  VSS sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrepc CMP NCASC XR  VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmreps XR  RG    VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * holds CMP high and READY low while EN is low

@@ -101,10 +101,15 @@ xmcr   ITHR PCB  PXR VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* the string top turns the sensing device on once the loop conducts
-xmsn   X    T    VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak pull-up, well under the sensing device's pull-down
-xmsp   X    ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The injector is released on M_F's own current, sensed by a copy of M_F
+* and its degeneration. Sensing on the string top released it only after
+* the mirror input had discharged, with D 0.1 to 0.2 V past its working
+* point, and every wake-up overshot by 60 to 100%.
+xmsn   X    D    SSN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xrsn   SSN  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=64
+* pull-up of 20 to 60% of M_F's final current over the corners, so the
+* injector lets go below the working point and never holds on
+xmsp   X    ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * holds the injector off while EN is low
 xmsd   X    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -112,9 +117,8 @@ xmsd   X    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 xmip   SUG  X    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin   SUG  X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Kept weak so that the loop takes over before D passes its working point.
-* At W = 1 um, L = 1 um the output overshot to 31 uA.
-xmsu   D    SUG  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lifts D to the release point within about 1 us at ss_cold
+xmsu   D    SUG  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * ------------------------------------------------------------------------------
 * Enable

@@ -146,6 +146,29 @@ def test_settle_of_dead_output(tmp_path, amplitude):
 
 
 # ------------------------------------------------------------------------------
+# Overshoot
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("high", [0, 3])
+def test_overshoot_picks_worst_output(tmp_path, high):
+    first = one_slow(high, 0.5e-6, start=-0.3)
+    first[3 - high] = Output(amplitude=11e-6, tau=0.5e-6, start=-0.1)
+    values = measure(tmp_path, build(phases_of(first)))
+    assert values["overshoot_pct"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_overshoot_of_first_phase_only(tmp_path):
+    last = one_slow(1, 0.5e-6, start=-0.5)
+    values = measure(tmp_path, build(phases_of([Output() for _ in range(4)], last=last)))
+    assert values["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_of_dead_output(tmp_path):
+    values = measure(tmp_path, build(phases_of(one_slow(2, 0.4e-6, amplitude=0.2e-6))))
+    assert values["overshoot_pct"] == 100
+
+
+# ------------------------------------------------------------------------------
 # READY
 # ------------------------------------------------------------------------------
 

@@ -35,3 +35,22 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-picture
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ztc_core.tcl
+
+# regenerates the committed doc/ztc_core_layout.png from the built GDS
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
+
+# signoff/ztc_core.toml judges the built GDS
+signoff: layout

@@ -41,11 +41,20 @@ xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
 * ------------------------------------------------------------------------------
 * overdrive near 0.25 V with 0.15 V across the degeneration keeps D inside its window
 * degeneration caps the input current, so the loop has no second state at the rail
+* Each degeneration resistor is drawn as four segments in series. A segment is
+* 15.26 um long, so that the three extra contact heads leave the total of one
+* 64 um resistor unchanged at the nominal sheet resistance.
 xmf    PIN  D    SF   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrf    SF   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=64
+xrf1   SF   SF1  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrf2   SF1  SF2  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrf3   SF2  SF3  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrf4   SF3  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
 * copy of xmf, biases the cascode gate
 xmfb   PCB  D    SFB  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrfb   SFB  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=64
+xrfb1  SFB  SFB1 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrfb2  SFB1 SFB2 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrfb3  SFB2 SFB3 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrfb4  SFB3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
 
 * dominant pole at D
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -123,14 +132,4 @@ xmsu   D    SUG  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 xmepg  PIN  ENI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmend  D    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_d     D     VSS 50f
-cw_t     T     VSS 50f
-cw_pin   PIN   VSS 100f
-cw_pcb   PCB   VSS 50f
-cw_ibank IBANK VSS 50f
-cw_icasc ICASC VSS 30f
-cw_ithr  ITHR  VSS 30f
 .ends ztc_core

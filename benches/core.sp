@@ -1,0 +1,64 @@
+ztc_core IBANK drift over temperature, core alone
+* ------------------------------------------------------------------------------
+* core.sp  Core alone into the bank's reference branch
+* ------------------------------------------------------------------------------
+
+.include cells/en_buf.sp
+.include cells/ztc_core.sp
+
+* supply and enable
+vdd    VDD    0      {vdd}
+ven    ENDRV  0      {vdd}
+ren    ENDRV  EN     1k
+
+xbuf   VDD 0 EN ENI ENB                 en_buf
+xdut   VDD 0 ENI ENB NGATE NCASC ITHR   ztc_core
+
+* reference branch of the output bank
+* The diode sources return through vsense, which reads IBANK.
+xmrc0  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrc1  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrc2  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrc3  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrs0  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrs1  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrs2  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrs3  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+vsense XSENSE 0      0
+
+* cascode bias diode
+xmcb   NCASC NCASC 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* replica sink unit of the ready detector
+xmrepc ITHR  NCASC XR 0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmreps XR    NGATE 0  0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+
+.control
+set num_threads=1
+save vsense#branch
+dc temp -40 125 5
+
+* a short sweep means the run stopped, and 25 C must sit at index 13
+let ibank = vsense#branch
+let sweep = "temp-sweep"
+let broken = length(ibank) ne 34
+if broken = 0
+  let broken = abs(sweep[13] - 25) > 1e-6
+end
+
+* value at 27 C, between 25 and 30 C
+let room = 0
+let drift_pct = 100
+if broken = 0
+  let room = ibank[13] + 0.4 * (ibank[14] - ibank[13])
+  if (vecmin(ibank) > 1e-6) & (vecmax(ibank) < 100e-6)
+    let drift_pct = 100 * (vecmax(ibank) - vecmin(ibank)) / room
+  end
+end
+let ibank_ua = room * 1e6
+
+echo "drift_pct = $&drift_pct"
+echo "ibank_ua = $&ibank_ua"
+.endc
+
+.end

@@ -1,0 +1,618 @@
+# ------------------------------------------------------------------------------
+# ztc_core.tcl  Layout of the ZTC core, Magic batch script
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Sizes in um, every device one finger. Left and right are the two diffusion
+# strips of a device.
+
+set low_tap      10
+set low_count    1
+set string_count 20
+set string_l     23.5
+set rf_segments  4
+set rf_l         15.26
+
+#            name    model  w     l     left   gate   right
+set devices {
+             xmhi    nfet   1.2   16    VSS    T      D
+             xmlo    nfet   1.2   16    VSS    TAP    D
+             xmf     nfet   1.2   4.5   PIN    D      SF
+             xmfb    nfet   1.2   4.5   PCB    D      SFB
+             xcd1    nfet   16    20    VSS    D      VSS
+             xcd2    nfet   16    20    VSS    D      VSS
+             xcd3    nfet   16    20    VSS    D      VSS
+             xmpi    pfet   24    1     PXI    PIN    VDD
+             xmci    pfet   8     1     PXI    PCB    PIN
+             xmpb    pfet   2     3     PCB    PCB    VDD
+             xmpd    pfet   24    1     PXD    PIN    VDD
+             xmcd    pfet   8     1     PXD    PCB    D
+             xmpc    pfet   24    1     PXC    PIN    VDD
+             xmcc    pfet   8     1     PXC    PCB    ICASC
+             xmpr    pfet   21.6  1     PXR    PIN    VDD
+             xmcr    pfet   8     1     PXR    PCB    ITHR
+             xmsn    nfet   1     1     X      T      VSS
+             xmsp    pfet   0.42  20    X      ENB    VDD
+             xmsd    nfet   0.42  0.5   X      ENB    VSS
+             xmip    pfet   1     0.5   SUG    X      VDD
+             xmin    nfet   0.5   0.5   SUG    X      VSS
+             xmsu    pfet   0.42  2     D      SUG    VDD
+             xmepg   pfet   0.42  0.15  PIN    ENI    VDD
+             xmend   nfet   0.42  0.15  D      ENB    VSS
+             xmpt1   pfet   24    1     PXT1   PIN    VDD
+             xmct1   pfet   8     1     PXT1   PCB    T
+             xmpt2   pfet   24    1     PXT2   PIN    VDD
+             xmct2   pfet   8     1     PXT2   PCB    T
+             xmpt3   pfet   24    1     PXT3   PIN    VDD
+             xmct3   pfet   8     1     PXT3   PCB    T
+             xmpt4   pfet   24    1     PXT4   PIN    VDD
+             xmct4   pfet   8     1     PXT4   PCB    T
+             xmpb1   pfet   24    1     PXB1   PIN    VDD
+             xmcb1   pfet   8     1     PXB1   PCB    IBANK
+             xmpb2   pfet   24    1     PXB2   PIN    VDD
+             xmcb2   pfet   8     1     PXB2   PCB    IBANK
+             xmpb3   pfet   24    1     PXB3   PIN    VDD
+             xmcb3   pfet   8     1     PXB3   PCB    IBANK
+             xmpb4   pfet   24    1     PXB4   PIN    VDD
+             xmcb4   pfet   8     1     PXB4   PCB    IBANK
+             dmirror pfet   24    1     VDD    VDD    VDD
+             dcasc   pfet   8     1     VDD    VDD    VDD
+             dztc    nfet   1.2   16    VSS    VSS    VSS
+}
+foreach {name model w l left gate right} $devices {
+    set device($name) [list $model $w $l $left $gate $right]
+}
+
+# low ZTC devices, gates on the chosen string tap
+for {set k 1} {$k <= $low_count} {incr k} {
+    set device(xmlo$k) [lreplace $device(xmlo) 4 4 S$low_tap]
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Rows from the top. A row's diffusion strips connect on its side (down or up),
+# its gates on the other. Every cascode unit sits under its mirror unit, so
+# the net between them is one straight wire.
+
+set mirror {dmirror xmpc xmpt1 xmpb1 xmpt2 xmpb2 xmpi xmpd xmpb3 xmpt3 xmpb4 xmpt4 dmirror | xmpr}
+set cascode {dcasc xmcc xmct1 xmcb1 xmct2 xmcb2 xmci xmcd xmcb3 xmct3 xmcb4 xmct4 dcasc | xmcr}
+set ztc {dztc xmhi}
+for {set k 1} {$k <= $low_count} {incr k} {lappend ztc xmlo$k}
+lappend ztc dztc
+
+set rows [list \
+    down [list [list group $mirror] xmsp xmip xmsu xmepg xmsn xmsd xmin xmend] \
+    up   [list [list group $cascode] xmpb xcd1 xcd2] \
+    down [list [list group $ztc] xmf xmfb] \
+    up   [list string [list rf SF] [list rf SFB] xcd3]]
+
+set ports  {VDD VSS ENI ENB IBANK ICASC ITHR}
+set probes {D T PIN PCB}
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+set grid         0.005
+set item_gap     1.4
+set track_pitch  0.8
+set track_width  0.4
+set channel_edge 0.7
+set channel_min  1.8
+set trunk_pitch  0.8
+set via1_size    0.26
+set via2_size    0.28
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
+}
+
+proc area {x0 y0 x1 y1} {
+    box [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
+        [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# centres go on the grid first, so that a rounded via keeps its size
+proc square {layer x y size} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# The m1 pad is stretched along LONG, so the via meets m1's end-of-line enclosure.
+proc via1 {x y long} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set half [expr {$::via1_size / 2.0}]
+    set extra [expr {$half + 0.03}]
+    if {$long eq "y"} {
+        rect m1 [expr {$x - $half}] [expr {$y - $extra}] [expr {$x + $half}] [expr {$y + $extra}]
+    } else {
+        rect m1 [expr {$x - $extra}] [expr {$y - $half}] [expr {$x + $extra}] [expr {$y + $half}]
+    }
+    rect m2 [expr {$x - $half}] [expr {$y - $extra}] [expr {$x + $half}] [expr {$y + $extra}]
+    square via1 $x $y $::via1_size
+}
+
+proc via2 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set half [expr {$::via2_size / 2.0}]
+    rect m2 [expr {$x - $half}] [expr {$y - $half - 0.06}] [expr {$x + $half}] [expr {$y + $half + 0.06}]
+    square m3 $x $y $::track_width
+    square via2 $x $y $::via2_size
+}
+
+proc mcon {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    square mcon $x $y 0.17
+}
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+# Every generated cell is probed once for the places that the wiring lands on.
+
+box 0 0 1um 1um
+set unit [expr {1.0 / [lindex [box values] 2]}]
+
+proc extent {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4 || [lindex $found 0] == [lindex $found 2]} {
+        error "no $layer in [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]"
+    }
+    return [lmap value $found {expr {$value * $::unit}}]
+}
+
+proc generate {generator parameters} {
+    load ztc_core
+    set before [cellname list children ztc_core]
+    box 0 0 0 0
+    magic::gencell sky130::$generator scratch {*}$parameters
+    set after [cellname list children ztc_core]
+    select cell scratch
+    delete
+    foreach cell $after {
+        if {$cell ni $before} {
+            load $cell
+            select top cell
+            set bounds [lmap value [box values] {expr {$value * $::unit}}]
+            return [list $cell $bounds]
+        }
+    }
+    error "$generator drew no new cell"
+}
+
+proc mos_cell {model w l gate_side} {
+    set key [list $model $w $l $gate_side]
+    if {[info exists ::cell_of($key)]} {return $::cell_of($key)}
+    set parameters [sky130::sky130_fd_pr__${model}_01v8_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters nf 1
+    dict set parameters topc [expr {$gate_side eq "top"}]
+    dict set parameters botc [expr {$gate_side eq "bottom"}]
+    lassign [generate sky130_fd_pr__${model}_01v8 $parameters] cell bounds
+    lassign $bounds x0 y0 x1 y1
+    set tap [expr {$model eq "pfet" ? "nsc" : "psc"}]
+    set top_ring [extent $tap -0.01 0 0.01 $y1]
+    set bottom_ring [extent $tap -0.01 $y0 0.01 0]
+    set side_ring [extent $tap $x0 -0.01 0 0.01]
+    set ring_top [expr {([lindex $top_ring 1] + [lindex $top_ring 3]) / 2}]
+    set ring_bottom [expr {([lindex $bottom_ring 1] + [lindex $bottom_ring 3]) / 2}]
+    set ring_left [expr {([lindex $side_ring 0] + [lindex $side_ring 2]) / 2}]
+    if {$gate_side eq "top"} {
+        set pad [extent polycont -0.01 0 0.01 $y1]
+    } else {
+        set pad [extent polycont -0.01 $y0 0.01 0]
+    }
+    set left [extent m1 $x0 -0.01 -0.01 0.01]
+    set right [extent m1 0.01 -0.01 $x1 0.01]
+    set ::geometry($cell) [dict create bounds $bounds \
+        ring_top $ring_top ring_bottom $ring_bottom ring_left $ring_left \
+        pad [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}] \
+        left [expr {([lindex $left 0] + [lindex $left 2]) / 2}] \
+        right [expr {([lindex $right 0] + [lindex $right 2]) / 2}]]
+    set ::cell_of($key) $cell
+    return $cell
+}
+
+proc res_cell {model w l count} {
+    set key [list $model $l $count]
+    if {[info exists ::cell_of($key)]} {return $::cell_of($key)}
+    set parameters [sky130::sky130_fd_pr__res_high_po_${model}_defaults]
+    dict set parameters l $l
+    dict set parameters nx $count
+    lassign [generate sky130_fd_pr__res_high_po_$model $parameters] cell bounds
+    lassign $bounds x0 y0 x1 y1
+    set pitch [expr {$w + 0.48}]
+    set first [expr {-($count - 1) * $pitch / 2.0}]
+    set top_ring [extent psc [expr {$first - 0.01}] 0 [expr {$first + 0.01}] $y1]
+    set bottom_ring [extent psc [expr {$first - 0.01}] $y0 [expr {$first + 0.01}] 0]
+    set side_ring [extent psc $x0 -0.01 $first 0.01]
+    set top_head [extent m1 [expr {$first - 0.01}] 0 [expr {$first + 0.01}] [expr {$y1 - 0.45}]]
+    set bottom_head [extent m1 [expr {$first - 0.01}] [expr {$y0 + 0.45}] [expr {$first + 0.01}] 0]
+    set ring_top [expr {([lindex $top_ring 1] + [lindex $top_ring 3]) / 2}]
+    set ::geometry($cell) [dict create bounds $bounds pitch $pitch first $first \
+        ring_top $ring_top \
+        ring_bottom [expr {([lindex $bottom_ring 1] + [lindex $bottom_ring 3]) / 2}] \
+        ring_left [expr {([lindex $side_ring 0] + [lindex $side_ring 2]) / 2}] \
+        head_top [list [lindex $top_head 1] [lindex $top_head 3]] \
+        head_bottom [list [lindex $bottom_head 1] [lindex $bottom_head 3]]]
+    set ::cell_of($key) $cell
+    return $cell
+}
+
+# ------------------------------------------------------------------------------
+# Items
+# ------------------------------------------------------------------------------
+# An item is built in its own frame: x from its left edge, y from the edge of
+# its row on the strip side. A terminal is {net x y direction kind}.
+
+proc opposite {direction} {
+    return [expr {$direction eq "down" ? "up" : "down"}]
+}
+
+proc aligned {bounds side} {
+    lassign $bounds x0 y0 x1 y1
+    return [expr {$side eq "down" ? -$y0 : -$y1}]
+}
+
+proc add_mos {var name cx side ring} {
+    upvar $var item
+    lassign $::device($name) model w l left gate right
+    set gate_side [expr {$side eq "down" ? "top" : "bottom"}]
+    set cell [mos_cell $model $w $l $gate_side]
+    set shape $::geometry($cell)
+    set cy [aligned [dict get $shape bounds] $side]
+    set bulk [expr {$model eq "pfet" ? "VDD" : "VSS"}]
+    set ring_strip [expr {$cy + [dict get $shape [expr {$side eq "down" ? "ring_bottom" : "ring_top"}]]}]
+    set ring_gate [expr {$cy + [dict get $shape [expr {$side eq "down" ? "ring_top" : "ring_bottom"}]]}]
+    set strip_y [expr {$cy + ($side eq "down" ? -1 : 1) * ($w / 2.0 + 0.1)}]
+    dict lappend item instances [list $cell $name $cx $cy]
+
+    # strips and gate, tied in li where they meet the body
+    foreach strip {left right} net [list $left $right] {
+        set x [expr {$cx + [dict get $shape $strip]}]
+        if {$net eq $bulk} {
+            dict lappend item paint [list locali [expr {$x - 0.085}] $cy [expr {$x + 0.085}] $ring_strip]
+        } else {
+            dict lappend item terms [list $net $x $strip_y $side y]
+        }
+    }
+    set pad [expr {$cy + [dict get $shape pad]}]
+    if {$gate eq $bulk} {
+        dict lappend item paint [list locali [expr {$cx - 0.085}] $pad [expr {$cx + 0.085}] $ring_gate]
+    } else {
+        dict lappend item terms [list $gate $cx $pad [opposite $side] x]
+    }
+    if {$ring} {
+        set x [expr {$cx + [dict get $shape ring_left]}]
+        dict lappend item terms [list $bulk $x $ring_strip $side ring]
+    }
+    lassign [dict get $shape bounds] x0 y0 x1 y1
+    dict set item height [expr {max([dict get $item height], $y1 - $y0)}]
+    return $shape
+}
+
+proc mos_item {names side} {
+    set item [dict create height 0 instances {} paint {} terms {} labels {}]
+    set gate_side [expr {$side eq "down" ? "top" : "bottom"}]
+    set cx ""
+    set gap 0
+    foreach name $names {
+        if {$name eq "|"} {
+            set gap 1
+            continue
+        }
+        lassign $::device($name) model w l
+        set shape $::geometry([mos_cell $model $w $l $gate_side])
+        lassign [dict get $shape bounds] x0 y0 x1 y1
+        set first [expr {$cx eq "" || $gap}]
+        if {$cx eq ""} {set cx [expr {-$x0}]}
+        if {$gap} {set cx [expr {$right + $::item_gap - $x0}]}
+        set gap 0
+        add_mos item $name $cx $side $first
+        set right [expr {$cx + $x1}]
+
+        # rings of a group overlap, so the units share their taps
+        set cx [expr {$cx - 2 * ([dict get $shape ring_left])}]
+    }
+    dict set item width $right
+    return $item
+}
+
+# Series resistor array. Node 0 is at the top of the first segment, node k
+# joins segments k and k + 1 at the bottom for odd k, at the top for even k.
+proc res_item {model w l nets dummies side} {
+    set count [expr {[llength $nets] - 1}]
+    set cell [res_cell $model $w $l [expr {$count + 2 * $dummies}]]
+    set shape $::geometry($cell)
+    lassign [dict get $shape bounds] x0 y0 x1 y1
+    set cx [expr {-$x0}]
+    set cy [aligned [dict get $shape bounds] $side]
+    set item [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] \
+        instances [list [list $cell [lindex $nets 0] $cx $cy]] paint {} terms {} labels {}]
+    foreach end {top bottom} {
+        lassign [dict get $shape head_$end] low high
+        set head($end) [list [expr {$cy + $low}] [expr {$cy + $high}]]
+        set ring($end) [expr {$cy + [dict get $shape ring_$end]}]
+    }
+    for {set j 0} {$j < $count + 2 * $dummies} {incr j} {
+        set x($j) [expr {$cx + [dict get $shape first] + $j * [dict get $shape pitch]}]
+    }
+
+    # nodes
+    for {set k 0} {$k <= $count} {incr k} {
+        set net [lindex $nets $k]
+        set end [expr {$k % 2 ? "bottom" : "top"}]
+        set here [expr {$k == 0 ? $x($dummies) : $x([expr {$k + $dummies - 1}])}]
+        lassign $head($end) low high
+        set y [expr {($low + $high) / 2}]
+        if {$k > 0 && ($k < $count || $dummies)} {
+            set there $x([expr {$k + $dummies}])
+            dict lappend item paint [list m1 $here $low $there $high]
+            if {$net ne "VSS"} {dict lappend item labels [list $net m1 $here $y]}
+            set here [expr {($here + $there) / 2}]
+        } elseif {$k == $count} {
+            dict lappend item paint [list locali [expr {$here - 0.085}] $y [expr {$here + 0.085}] $ring($end)]
+        }
+        if {$net ne "VSS" && ($k == 0 || $net in $::gate_nets)} {
+            dict lappend item terms [list $net $here $y [expr {$end eq "top" ? "up" : "down"}] y]
+        }
+    }
+
+    # dummy segments tied to the ring at both ends
+    if {$dummies} {
+        foreach j [list 0 [expr {$count + 1}]] {
+            foreach end {top bottom} {
+                lassign $head($end) low high
+                dict lappend item paint [list locali [expr {$x($j) - 0.085}] $low [expr {$x($j) + 0.085}] $ring($end)]
+            }
+        }
+    }
+    set ring_x [expr {$cx + [dict get $shape ring_left]}]
+    dict lappend item terms [list VSS $ring_x $ring(top) up ring]
+    return $item
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+set gate_nets {}
+foreach name [array names device] {lappend gate_nets [lindex $device($name) 4]}
+
+set string_nets T
+for {set k [expr {$string_count - 1}]} {$k >= 1} {incr k -1} {lappend string_nets S$k}
+lappend string_nets VSS
+
+set row_count [expr {[llength $rows] / 2}]
+set row 0
+foreach {side specs} $rows {
+    set row_side($row) $side
+    set row_items($row) {}
+    set row_height($row) 0
+    set x 0
+    foreach spec $specs {
+        switch [lindex $spec 0] {
+            group   {set item [mos_item [lindex $spec 1] $side]}
+            string  {set item [res_item 1p41 1.41 $string_l $string_nets 1 $side]}
+            rf      {
+                set net [lindex $spec 1]
+                set nets $net
+                for {set k 1} {$k < $rf_segments} {incr k} {lappend nets $net$k}
+                set item [res_item 0p35 0.35 $rf_l [lappend nets VSS] 0 $side]
+            }
+            default {set item [mos_item [list $spec] $side]}
+        }
+        lappend row_items($row) [list $x $item]
+        set row_height($row) [expr {max($row_height($row), [dict get $item height])}]
+        foreach term [dict get $item terms] {
+            lassign $term net tx ty direction kind
+            set channel [expr {$direction eq "up" ? $row : $row + 1}]
+            lappend channel_terms($channel) [list $net [expr {$x + $tx}] $row $ty $direction $kind]
+            lappend net_channels($net) $channel
+        }
+        set x [expr {$x + [dict get $item width] + $item_gap}]
+    }
+    incr row
+}
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+# A channel holds, from the bottom, the tracks of nets reached from below only,
+# of nets reached from both sides, and of nets reached from above only. A net
+# whose terminals all lie in one channel on one x is joined straight.
+
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    set lower {}
+    set upper {}
+    set direct($channel) {}
+    if {![info exists channel_terms($channel)]} {set channel_terms($channel) {}}
+    foreach term $channel_terms($channel) {
+        lassign $term net x row y direction
+        set xs [lmap other $channel_terms($channel) {
+            if {[lindex $other 0] ne $net} continue
+            on_grid [lindex $other 1]
+        }]
+        if {[llength [lsort -unique $net_channels($net)]] == 1 && [llength $xs] > 1
+            && [llength [lsort -unique $xs]] == 1} {
+            lappend direct($channel) $net
+        } elseif {$direction eq "up"} {
+            lappend lower $net
+        } else {
+            lappend upper $net
+        }
+    }
+    set lower [lsort -unique $lower]
+    set upper [lsort -unique $upper]
+    set shared [lmap net $lower {if {$net ni $upper} continue; set net}]
+    set tracks($channel) [concat \
+        [lmap net $lower {if {$net in $shared} continue; set net}] $shared \
+        [lmap net $upper {if {$net in $shared} continue; set net}]]
+    set count [llength $tracks($channel)]
+    set channel_height($channel) [expr {max($channel_min, 2 * $channel_edge + ($count - 1) * $track_pitch)}]
+}
+
+# heights from the bottom
+set y 0
+for {set channel $row_count} {$channel >= 0} {incr channel -1} {
+    set channel_bottom($channel) $y
+    set y [expr {$y + $channel_height($channel)}]
+    if {$channel > 0} {
+        set row [expr {$channel - 1}]
+        set row_origin($row) [expr {$row_side($row) eq "down" ? $y : $y + $row_height($row)}]
+        set y [expr {$y + $row_height($row)}]
+    }
+}
+
+# tracks and trunks
+set trunks {}
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    set k 0
+    foreach net $tracks($channel) {
+        set track_y($channel,$net) [expr {$channel_bottom($channel) + $channel_edge + $k * $track_pitch}]
+        lappend net_tracks($net) $channel
+        if {[llength $net_tracks($net)] == 2} {lappend trunks $net}
+        incr k
+    }
+}
+set k 0
+foreach net $trunks {
+    set trunk_x($net) [expr {-1.0 - $k * $trunk_pitch}]
+    incr k
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+load ztc_core
+set placed {}
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach entry $row_items($row) {
+        lassign $entry x item
+        set y $row_origin($row)
+        foreach instance [dict get $item instances] {
+            lassign $instance cell name cx cy
+            set id $name
+            for {set n 2} {$id in $placed} {incr n} {set id ${name}_$n}
+            lappend placed $id
+            box 0 0 0 0
+            getcell $cell child 0 0 parent [on_grid [expr {$x + $cx}]]um [on_grid [expr {$y + $cy}]]um
+            identify $id
+        }
+        foreach shape [dict get $item paint] {
+            lassign $shape layer x0 y0 x1 y1
+            rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+        }
+        foreach label [dict get $item labels] {
+            lassign $label text layer lx ly
+            area [expr {$x + $lx}] [expr {$y + $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+            label $text c $layer
+        }
+    }
+}
+
+# stubs, tracks and trunks
+set verticals {}
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    foreach term $channel_terms($channel) {
+        lassign $term net x row ty direction kind
+        set y [expr {$row_origin($row) + $ty}]
+        if {$kind eq "ring"} {mcon $x $y}
+        via1 $x $y [expr {$kind eq "x" ? "x" : "y"}]
+        if {$net in $direct($channel)} {
+            lappend span($net) $y
+            set column($net) $x
+            continue
+        }
+        set end $track_y($channel,$net)
+        rect m2 [expr {$x - $via1_size / 2}] $y [expr {$x + $via1_size / 2}] $end
+        via2 $x $end
+        lappend verticals [list $net $x $y $end]
+        lappend reach($channel,$net) $x
+    }
+    foreach net $direct($channel) {
+        set low [tcl::mathfunc::min {*}$span($net)]
+        set high [tcl::mathfunc::max {*}$span($net)]
+        rect m2 [expr {$column($net) - $via1_size / 2}] $low [expr {$column($net) + $via1_size / 2}] $high
+        lappend verticals [list $net $column($net) $low $high]
+    }
+    foreach net $tracks($channel) {
+        set y $track_y($channel,$net)
+        set xs $reach($channel,$net)
+        if {[info exists trunk_x($net)]} {lappend xs $trunk_x($net)}
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.3, $x0 + 1.0)}]
+        set half [expr {$track_width / 2}]
+        rect m3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+        if {![info exists label_at($net)]} {set label_at($net) [list m3 [expr {$x0 + 0.05}] $y]}
+    }
+}
+foreach net $trunks {
+    set ys [lmap channel $net_tracks($net) {set track_y($channel,$net)}]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect m2 [expr {$trunk_x($net) - 0.15}] $low [expr {$trunk_x($net) + 0.15}] $high
+    foreach y $ys {via2 $trunk_x($net) $y}
+    lappend verticals [list $net $trunk_x($net) $low $high]
+}
+
+# two different nets on m2 closer than the rule
+foreach a $verticals {
+    foreach b $verticals {
+        lassign $a net_a xa a0 a1
+        lassign $b net_b xb b0 b1
+        if {$net_a ne $net_b && abs($xa - $xb) < 0.41 && $xa <= $xb
+            && min(max($a0, $a1), max($b0, $b1)) > max(min($a0, $a1), min($b0, $b1))} {
+            error "m2 of $net_a at [on_grid $xa] and of $net_b at [on_grid $xb] are too close"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Labels and output
+# ------------------------------------------------------------------------------
+
+foreach net [concat $ports $probes] {
+    if {![info exists label_at($net)]} {error "net $net has no track to label"}
+    lassign $label_at($net) layer x y
+    area $x $y $x $y
+    label $net c $layer
+    if {$net in $ports} {
+        port make
+    }
+}
+
+select top cell
+drc check
+drc catchup
+set width [on_grid [expr {[box width] * $unit}]]
+set height [on_grid [expr {[box height] * $unit}]]
+puts "ztc_core: $width x $height um, Magic DRC errors [drc list count total]"
+
+file mkdir build/layout
+gds write build/layout/ztc_core.gds
+quit -noprompt

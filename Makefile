@@ -40,7 +40,7 @@ clean:
 # Core layout
 # ------------------------------------------------------------------------------
 
-MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-picture

@@ -16,10 +16,10 @@ xdut   VDD 0 ENI ENB NGATE NCASC ITHR   ztc_core
 
 * reference branch of the output bank
 * The diode sources return through vsense, which reads IBANK.
-xmrc0  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrc1  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrc2  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrc3  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrc0  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmrc1  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmrc2  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmrc3  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmrs0  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xmrs1  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xmrs2  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
@@ -30,7 +30,7 @@ vsense XSENSE 0      0
 xmcb   NCASC NCASC 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * replica sink unit of the ready detector
-xmrepc ITHR  NCASC XR 0 sky130_fd_pr__nfet_01v8 w=5.6 l=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrepc ITHR  NCASC XR 0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmreps XR    NGATE 0  0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 .control

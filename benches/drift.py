@@ -87,12 +87,16 @@ STRING_WIDTHS = {"sky130_fd_pr__res_high_po_1p41": 1.41, "sky130_fd_pr__res_high
 
 
 def string_device(tokens):
-    """True for a res_high_po from a string tap to a tap, T or VSS (not the degeneration)."""
+    """True for a res_high_po between two of the string's nets (taps, T, VSS).
+
+    The degeneration resistors have other nets, and the dummy segments of the
+    drawn string have both ends on VSS.
+    """
     if len(tokens) < 5 or tokens[4].lower() not in ("sky130_fd_pr__res_high_po_1p41",
                                                      "sky130_fd_pr__res_high_po"):
         return False
     ends = {tokens[1].lower(), tokens[2].lower()}
-    return all(re.fullmatch(r"s\d+|t|vss", end) for end in ends)
+    return len(ends) == 2 and all(re.fullmatch(r"s\d+|t|vss", end) for end in ends)
 
 
 def string_segments(netlist):
@@ -131,12 +135,15 @@ def scalable_string(netlist):
 
 
 def high_device(netlist):
-    """Instance name, gate net and model of M_HI, the nfet from D with its gate on T."""
+    """Instance name, gate net and model of M_HI, the nfet on D with its gate on T.
+
+    Either diffusion may come first, since extraction does not keep the order.
+    """
     first, last = spice.subckt_span(netlist, "ztc_core")
     for line in netlist.splitlines()[first + 1:last]:
         tokens = line.split()
         if (len(tokens) > 5 and tokens[5].lower() == "sky130_fd_pr__nfet_01v8"
-                and tokens[1].lower() == "d" and tokens[2].lower() == "t"):
+                and "d" in (tokens[1].lower(), tokens[3].lower()) and tokens[2].lower() == "t"):
             return tokens[0].lower(), tokens[2].lower(), tokens[5].lower()
     raise spice.BenchError("no nfet from D with its gate on T in ztc_core")
 

@@ -10,7 +10,7 @@ import numpy as np
 import spice
 
 BREAK_NET     = "dgate"
-BROKEN_GATES  = ("xmf", "xmfb")
+BROKEN_DRAINS = ("pin", "pcb")
 NOMINAL       = 10e-6
 ALIVE_CURRENT = 0.1 * NOMINAL
 ALIVE_STRING  = 0.3
@@ -127,21 +127,26 @@ def overshoot_pct(time, current, step_time, window=SETTLE_WINDOW, least_step=2e-
 def broken_netlist(netlist):
     """The netlist with the gates of M_F and M_FB moved to BREAK_NET and the probe placed.
 
-    The probe is bench stimulus in the run folder's copy, never in the cell.
+    M_F and M_FB are the nfets with their gates on D and a diffusion on PIN or
+    PCB. They are found by their nets, since the extracted netlist renames
+    every instance and may write source before drain. The probe is bench
+    stimulus in the run folder's copy, never in the cell.
     """
     first, last = spice.subckt_span(netlist, "ztc_core")
     lines = netlist.splitlines()
     moved = []
     for index in range(first + 1, last):
         tokens = lines[index].split()
-        if tokens and tokens[0].lower() in BROKEN_GATES:
-            if tokens[2].lower() != "d":
-                raise spice.BenchError(f"{tokens[0]} has its gate on {tokens[2]}, not on D")
-            tokens[2] = BREAK_NET
-            lines[index] = " ".join(tokens)
-            moved.append(tokens[0].lower())
-    if sorted(moved) != sorted(BROKEN_GATES):
-        raise spice.BenchError("ztc_core lacks " + " or ".join(BROKEN_GATES))
+        if (len(tokens) > 5 and tokens[5].lower() == "sky130_fd_pr__nfet_01v8"
+                and tokens[2].lower() == "d"):
+            ends = {tokens[1].lower(), tokens[3].lower()} & set(BROKEN_DRAINS)
+            if ends:
+                tokens[2] = BREAK_NET
+                lines[index] = " ".join(tokens)
+                moved.extend(ends)
+    if sorted(moved) != sorted(BROKEN_DRAINS):
+        raise spice.BenchError("ztc_core needs one nfet from D to each of PIN and PCB, found "
+                               + (", ".join(sorted(moved)) or "none"))
     probe = [
         f"vprobe {BREAK_NET} D dc 0 ac 1",
         "iprobe 0 D dc 0 ac 0",

@@ -111,11 +111,14 @@ xmcr   ITHR PCB  PXR VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * Start-up
 * ------------------------------------------------------------------------------
 * The injector is released on M_F's own current, sensed by a copy of M_F
-* and its degeneration. Sensing on the string top released it only after
-* the mirror input had discharged, with D 0.1 to 0.2 V past its working
-* point, and every wake-up overshot by 60 to 100%.
+* and its degeneration (drawn as xrf is). Sensing on the string top
+* released it only after the mirror input had discharged, with D 0.1 to
+* 0.2 V past its working point, and every wake-up overshot by 60 to 100%.
 xmsn   X    D    SSN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrsn   SSN  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=64
+xrsn1  SSN  SSN1 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrsn2  SSN1 SSN2 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrsn3  SSN2 SSN3 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrsn4  SSN3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
 * pull-up of 20 to 60% of M_F's final current over the corners, so the
 * injector lets go below the working point and never holds on
 xmsp   X    ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42

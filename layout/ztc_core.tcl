@@ -33,12 +33,12 @@ set devices {
              xmcc    pfet   8     1     PXC    PCB    ICASC
              xmpr    pfet   21.6  1     PXR    PIN    VDD
              xmcr    pfet   8     1     PXR    PCB    ITHR
-             xmsn    nfet   1     1     X      T      VSS
-             xmsp    pfet   0.42  20    X      ENB    VDD
+             xmsn    nfet   1.2   4.5   X      D      SSN
+             xmsp    pfet   0.42  12    X      ENB    VDD
              xmsd    nfet   0.42  0.5   X      ENB    VSS
              xmip    pfet   1     0.5   SUG    X      VDD
              xmin    nfet   0.5   0.5   SUG    X      VSS
-             xmsu    pfet   0.42  2     D      SUG    VDD
+             xmsu    pfet   1.26  2     D      SUG    VDD
              xmepg   pfet   0.42  0.15  PIN    ENI    VDD
              xmend   nfet   0.42  0.15  D      ENB    VSS
              xmpt1   pfet   24    1     PXT1   PIN    VDD
@@ -87,7 +87,7 @@ set rows [list \
     down [list [list group $mirror] xmsp xmip xmsu xmepg xmsn xmsd xmin xmend] \
     up   [list [list group $cascode] xmpb xcd1 xcd2] \
     down [list [list group $ztc] xmf xmfb] \
-    up   [list string [list rf SF] [list rf SFB] xcd3]]
+    up   [list string [list rf SF] [list rf SFB] [list rf SSN] xcd3]]
 
 set ports  {VDD VSS ENI ENB IBANK ICASC ITHR}
 set probes {D T PIN PCB}

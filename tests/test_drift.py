@@ -118,6 +118,7 @@ xmhi  D  T  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16
 xrs1  T  S1 VSS sky130_fd_pr__res_high_po w=1.41 l=23.5
 xrs2  S1 S2 VSS sky130_fd_pr__res_high_po L=11 W=1.41
 X17   S2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12.5
+X18   VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=23.5
 xrf   SF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=64
 X3    SFB VSS VSS sky130_fd_pr__res_high_po_0p35 l=64
 .ends ztc_core
@@ -140,13 +141,16 @@ def test_scalable_string_touches_segment_lengths_only():
     assert "l={11*string_scale}" in lines[7]
     assert "l={12.5*string_scale}" in lines[8]
     assert lines[2].endswith("l=9")
-    assert lines[9].endswith("l=64") and lines[10].endswith("l=64")
+    assert lines[9].endswith("l=23.5")
+    assert lines[10].endswith("l=64") and lines[11].endswith("l=64")
 
 
 def test_high_device_found_by_its_nets():
     assert drift.high_device(NETLIST) == ("xmhi", "t", "sky130_fd_pr__nfet_01v8")
     renamed = NETLIST.replace("xmhi  D  T", "X41 D T")
     assert drift.high_device(renamed)[0] == "x41"
+    swapped = NETLIST.replace("xmhi  D  T  VSS", "X41 VSS t d")
+    assert drift.high_device(swapped)[0] == "x41"
     with pytest.raises(spice.BenchError):
         drift.high_device(NETLIST.replace("xmhi  D  T", "xmhi  D  S1"))
 

@@ -225,9 +225,18 @@ def test_broken_netlist_moves_both_gates_and_places_the_probe():
     assert lines[7].startswith(".ends")
 
 
+def test_broken_netlist_of_an_extracted_core():
+    extracted = NETLIST.replace("xmf   PIN D  SF ", "X17 sf d pin").replace("xmfb  PCB D", "X63 pcb d")
+    lines = loopgain.broken_netlist(extracted).splitlines()
+    assert lines[2].split()[:4] == ["X17", "sf", "dgate", "pin"]
+    assert lines[3].split()[:4] == ["X63", "pcb", "dgate", "SFB"]
+    assert lines[4].split()[2] == "D"
+
+
 @pytest.mark.parametrize("broken", [
     NETLIST.replace("xmfb  PCB D", "xmfb  PCB X"),
-    NETLIST.replace("xmfb", "xmfc"),
+    NETLIST.replace("xmfb  PCB D", "xmfb  PIN D"),
+    NETLIST.replace("xmfb  PCB D  SFB VSS sky130_fd_pr__nfet_01v8", "xmfb  PCB D  SFB VDD sky130_fd_pr__pfet_01v8"),
     NETLIST.replace("ztc_core", "other"),
 ])
 def test_broken_netlist_refuses_an_unexpected_core(broken):
@@ -239,7 +248,7 @@ def test_script_fails_on_an_unexpected_core(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST.replace("xmfb", "xmfc"))
+    netlist.write_text(NETLIST.replace("xmfb  PCB D", "xmfb  PCB X"))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")], cwd=ROOT,

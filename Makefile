@@ -8,7 +8,10 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 BENCHES := function drift regulation quiescent powerdown wakeup stability startup mismatch
 PYTHON  ?= python3
 
-.PHONY: all typical test pytest signoff clean
+CROSSINGS        := crossings/ztcbias.toml
+CROSSING_BENCHES := drift regulation wakeup powerdown startup
+
+.PHONY: all typical test pytest signoff crossings clean
 
 all: typical
 
@@ -31,6 +34,21 @@ signoff:
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "Pending rows (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# shortest bench of each block at every crossing case, outside CI
+# Each case runs alone so that every row line of its log judges that case.
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	cases=$$($(PYTHON) crossings/summary.py cases $(CROSSINGS)) || exit 1; \
+	for case in $$cases; do \
+	  echo "crossing case $$case"; \
+	  signoff sim -j 2 $(CROSSINGS) $(CROSSING_BENCHES) --corner $$case --samples 0 \
+	    --out build/crossings/$$case > build/crossings/$$case.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) crossings/summary.py table $(CROSSINGS) build/crossings $(CROSSING_BENCHES) \
+	  > build/crossings/summary.txt || status=1; \
+	cat build/crossings/summary.txt; \
 	exit $$status
 
 clean:

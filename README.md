@@ -90,12 +90,13 @@ the sky130 PDK under PDK_ROOT. `signoff` is the project's sign-off, and only a
 run whose last line reads SIGNOFF PASS is signed off. The Python packages are
 listed in requirements.txt.
 
-The two commands below run the macro and its tests from the project's root.
+The commands below run the macro and its tests from the project's root.
 
 | Command     | Action                                                                 |
 |-------------|------------------------------------------------------------------------|
 | `make`      | runs every bench on the whole macro at tt and prints its figures       |
 | `make test` | runs pytest, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make crossings` | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings/summary.txt |
 
 CI runs `.ci/run`, which installs the Python packages into build/ and calls
 `make test`.
@@ -110,4 +111,5 @@ The project's folders are listed below.
 | benches/   | ngspice decks and Python measurement scripts                    |
 | tests/     | pytest tests of the measurement scripts, inputs in tests/cases/ |
 | signoff/   | sign-off configuration, locked limits and the pending list      |
-| doc/       | design review table and design failure notes                    |
+| crossings/ | configuration and summary script of the crossing runs           |
+| doc/       | design review table, design failure notes and crossing results  |

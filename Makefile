@@ -2,32 +2,63 @@
 # Makefile  Build, typical run and tests of the ZTC bias macro
 # ------------------------------------------------------------------------------
 
-CONFIG  := signoff/ztcbias.toml
-CONFIGS := $(wildcard signoff/*.toml)
-LIMITS  := $(wildcard signoff/*.limits.toml)
-BENCHES := function drift regulation quiescent powerdown wakeup stability startup mismatch
-PYTHON  ?= python3
+CONFIG     := signoff/ztcbias.toml
+CONFIGS    := $(wildcard signoff/*.toml)
+LIMITS     := $(wildcard signoff/*.limits.toml)
+BENCHES    := function drift regulation quiescent powerdown wakeup stability startup mismatch
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 CROSSINGS        := crossings/ztcbias.toml
 CROSSING_BENCHES := drift regulation wakeup powerdown startup
+CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: all typical test pytest signoff crossings clean
+# The command benches run python3 from PATH, which must find numpy.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all typical test pytest signoff layout layout-picture crossings clean
 
 all: typical
 
-# whole macro at tt
-typical:
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ztc_core.tcl
+
+# regenerates the committed doc/ztc_core_layout.png from the built GDS
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# whole macro at tt, extracted core
+typical: $(VENV)/installed layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff:
+signoff: $(VENV)/installed layout
 	@mkdir -p build; status=0; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
@@ -37,38 +68,10 @@ signoff:
 	exit $$status
 
 # shortest bench of each block at every crossing case, outside CI
-# Each case runs alone so that every row line of its log judges that case.
-crossings:
-	@mkdir -p build/crossings; status=0; \
-	cases=$$($(PYTHON) crossings/summary.py cases $(CROSSINGS)) || exit 1; \
-	for case in $$cases; do \
-	  echo "crossing case $$case"; \
-	  signoff sim -j 2 $(CROSSINGS) $(CROSSING_BENCHES) --corner $$case --samples 0 \
-	    --out build/crossings/$$case > build/crossings/$$case.log 2>&1 || status=1; \
-	done; \
-	$(PYTHON) crossings/summary.py table $(CROSSINGS) build/crossings $(CROSSING_BENCHES) \
-	  > build/crossings/summary.txt || status=1; \
-	cat build/crossings/summary.txt; \
-	exit $$status
+crossings: $(VENV)/installed layout
+	@mkdir -p build
+	signoff sim -j 4 $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
+	  --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
-
-# ------------------------------------------------------------------------------
-# Core layout
-# ------------------------------------------------------------------------------
-
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
-
-.PHONY: layout layout-picture
-
-layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ztc_core.tcl
-
-# regenerates the committed doc/ztc_core_layout.png from the built GDS
-layout-picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
-
-# signoff/ztc_core.toml judges the built GDS
-signoff: layout

@@ -96,7 +96,7 @@ The commands below run the macro and its tests from the project's root.
 |-------------|------------------------------------------------------------------------|
 | `make`      | runs every bench on the whole macro at tt and prints its figures       |
 | `make test` | runs pytest, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
-| `make crossings` | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings/summary.txt |
+| `make crossings` | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
 
 CI runs `.ci/run`, which installs the Python packages into build/ and calls
 `make test`.
@@ -111,5 +111,5 @@ The project's folders are listed below.
 | benches/   | ngspice decks and Python measurement scripts                    |
 | tests/     | pytest tests of the measurement scripts, inputs in tests/cases/ |
 | signoff/   | sign-off configuration, locked limits and the pending list      |
-| crossings/ | configuration and summary script of the crossing runs           |
+| crossings/ | configuration of the crossing runs, outside CI                  |
 | doc/       | design review table, design failure notes and crossing results  |

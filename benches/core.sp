@@ -33,6 +33,11 @@ xmcb   NCASC NCASC 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3
 xmrepc ITHR  NCASC XR 0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmreps XR    NGATE 0  0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
+* The start-up's sense node makes some sweep points converge slowly. With
+* too few iterations ngspice falls back to a transient operating point, whose
+* branch currents still carry charging current.
+.options itl2=200
+
 .control
 set num_threads=1
 save vsense#branch

@@ -164,6 +164,10 @@ def deck(settings, netlist_path, top_path, high, gate, model):
 
 .param string_scale = 1
 
+* more iterations per sweep point, so that no point falls back to a
+* transient operating point
+.options itl2=200
+
 {spice.surroundings('{vdd}')}
 .control
 set num_threads=1

@@ -68,3 +68,48 @@ point with each block on its own supply), because its devices were drawn at
 the minimum length of 0.15 um, whose off-state leakage at ff and 125 C is
 large. Every buffer device is now 0.5 um long, and the macro draws 1.6 nA
 with EN low at ff_hot (powerdown bench).
+
+1.6 Wake-up overshoot of 60 to 100%
+===================================
+
+In the first on-phase of the wakeup bench every output peaked well above its
+final value: 17.1 uA on 9.66 uA at tt (77%), 24.9 on 12.3 uA at ss_rlow
+(102%), and 59 to 70% at the other corners. Node D was carried 52 to 202 mV
+past its working point. The start-up injector was released by a sensing
+device on the string top T, and T only rises once M_F has discharged the
+mirror input (about 3 pF of pfet gates) far enough for the mirror to
+conduct. The injector kept charging D for that whole time. The mirror runs
+near weak inversion, so 20 mV of excess on D is already about 10% of
+current. A second cause sat in the output bank. IBANK (10 uA) charged NGATE
+faster than ICASC (2.5 uA) charged the larger gate load of NCASC, so the
+reference cascode could not take IBANK and NGATE overshot on its own.
+
+The attempts below were made with the wakeup bench's deck at the five
+corners, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - Bank cascode unit 5.6/2 cut to 2.8/1 (same W/L), injector unchanged
+     - Overshoot 9 to 37%. The bank's share is gone, the injector's is not.
+   * - Injector released by a copy of M_F with its own degeneration,
+       pull-up 0.42/20
+     - No overshoot, but the injector lets go at 14 to 31% of M_F's current
+       and the loop climbs the rest on its own: wake-up 5.93 us at ss_cold.
+   * - The same with the pull-up at 0.42/8 and the small cascode
+     - No overshoot, 4.00 us at ss_cold, but at ff, 2.0 V and -40 C the
+       pull-up reaches 89% of M_F's current, too close to an injector that
+       never lets go.
+   * - The same with the pull-up at 0.42/12 and the injector at 1.26/2
+     - Kept. Overshoot under 0.01% at every corner, wake-up 2.05 to
+       3.88 us, pull-up 21 to 60% of M_F's current at the corners and at
+       the crossings (ff and sf at 2.0 V and -40 C, fs at 1.6 V and -40 C,
+       ss with low resistors at 125 C).
+
+The release now follows M_F's current on the nfet side, which moves as soon
+as D does, so D stops below its working point and the loop closes from
+below. The project rows overshoot and overshoot_mismatch hold the figure at
+10% at every corner and in 30 mismatch samples.

@@ -34,7 +34,9 @@ signoff/ztcbias.toml unless the row says otherwise.
        comparator raises READY while the core is still moving.
      - serious
      - The replica's gate is lagged by a kit RC of 1 to 2 us, and the core's
-       step response stays under 2% of overshoot.
+       step response stays under 2% of overshoot. That figure is the
+       small-signal step of the stability bench, not the wake-up, whose
+       overshoot is held by row 10.
      - ready_early at every corner and ready_mismatch; the wakeup bench
        pulses EN low and high again before the first wake-up settles
    * - 3
@@ -94,3 +96,54 @@ signoff/ztcbias.toml unless the row says otherwise.
 
 Two points of the plan were confirmed rather than found wrong: the sign of
 the loop with M_F and its equilibrium, and the CPU time of verification.
+
+=================================
+2 Review of the first whole macro
+=================================
+
+The first whole macro was reviewed from its netlists and the waveforms of
+its benches at the five corners. Each finding is listed below with its fix
+and the run that covers it. Rows 11 and 12 are completed in the failure
+notes, which give every attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Every wake-up overshoots, by 77% at tt and 102% at ss_rlow, for about
+       100 ns. The injector was released by the string top, which rises only
+       after the mirror input has discharged, so D passed its working point
+       by 52 to 202 mV. NCASC also charged more slowly than NGATE.
+     - serious
+     - Injector released by a copy of M_F with its own degeneration against
+       a weak pull-up, so it lets go at 21 to 60% of M_F's final current.
+       The bank's cascode unit cut to 2.8/1 so that NCASC keeps up.
+     - wakeup.overshoot_pct, project rows overshoot (every corner) and
+       overshoot_mismatch (30 samples); wakeup, ready_early, ready_delay
+   * - 11
+     - The drift vertex sits at 25 C at tt, -15 C at ff_rhigh and 70 C at
+       ss_rlow, so drift_stretch misses at ff_rhigh (4.21%).
+     - moderate
+     - VERTEX_FIX
+     - drift bench prints vertex_c; drift_stretch (stretch row)
+   * - 12
+     - The current window is nearly used up: 9.66 uA at tt against the
+       9.5 uA floor of function_typ, 12.69 uA at ss_rlow against 13 uA.
+     - moderate
+     - WINDOW_FIX
+     - iout_low, iout_high, function_typ; the drift bench prints s_string
+   * - 13
+     - The core's enable switches xmepg and xmend are 0.15 um long and leak
+       into PIN and D at 125 C while the loop runs.
+     - minor
+     - No change. At ff_hot the drift bench gives the same drift (1.7383%)
+       and the same lowest and highest current (11.227 and 11.426 uA) with
+       the switches drawn, removed and at 0.5 um, so their effect is under
+       0.01%.
+     - drift at ff_hot

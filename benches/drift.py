@@ -16,6 +16,7 @@ ALIVE_LOW   = 1e-6
 ALIVE_HIGH  = 100e-6
 ROOM        = 27.0
 STRING_STEP = 0.02
+FLAT        = 1e-9   # %/K^2, a least-squares curvature below it is a straight line
 
 # The kit's res_high_po is one head of 345.8 Ohm/sq across w + 0.156 in series
 # with a body of (l + 0.247)/w squares.
@@ -35,8 +36,8 @@ def alive(currents):
     return bool(np.all((currents >= ALIVE_LOW) & (currents <= ALIVE_HIGH)))
 
 
-def drift_pct(temps, currents):
-    """Worst output's peak-to-peak over temperature, in % of its value at 27 C."""
+def output_drifts(temps, currents):
+    """Peak-to-peak of every output over temperature, in % of its value at 27 C."""
     temps = np.asarray(temps, dtype=float)
     if temps.size < 2 or not temps.min() <= ROOM <= temps.max():
         raise spice.BenchError("the sweep does not span 27 C")
@@ -48,7 +49,45 @@ def drift_pct(temps, currents):
         if room <= 0:
             raise spice.BenchError("no output current at 27 C")
         drifts.append((current.max() - current.min()) / room * 100)
-    return max(drifts)
+    return drifts
+
+
+def drift_pct(temps, currents):
+    """Worst output's peak-to-peak over temperature, in % of its value at 27 C."""
+    return max(output_drifts(temps, currents))
+
+
+def vertex_c(temps, currents):
+    """Temperature of the worst output's extreme on the side its curvature points to.
+
+    A curve that bows up is judged by its maximum, one that bows down by its
+    minimum, the sign coming from a least-squares parabola over the sweep. A
+    straight line counts as bowing up, so it gives its maximum. The
+    extreme sample is refined by a parabola through it and its two neighbours.
+    An extreme at either end of the sweep, as in a monotonic curve, gives that
+    end's temperature.
+    """
+    drifts = output_drifts(temps, currents)
+    worst = int(np.argmax(drifts))
+    temps = np.asarray(temps, dtype=float)
+    order = np.argsort(temps)
+    temps = temps[order]
+    current = np.asarray(np.atleast_2d(currents)[worst], dtype=float)[order]
+    if temps.size < 3:
+        raise spice.BenchError("the sweep needs three temperatures for a vertex")
+
+    # judged on the current in % of its mean, so that the fit is well scaled
+    scaled = current / current.mean() * 100
+    curvature = np.polyfit(temps, scaled, 2)[0]
+    index = int(np.argmin(scaled) if curvature > FLAT else np.argmax(scaled))
+    if index in (0, temps.size - 1):
+        return float(temps[index])
+
+    near = slice(index - 1, index + 2)
+    square, linear, _ = np.polyfit(temps[near], scaled[near], 2)
+    if square == 0:
+        return float(temps[index])
+    return float(np.clip(-linear / (2 * square), temps[index - 1], temps[index + 1]))
 
 
 def current_range_ua(currents):
@@ -230,6 +269,7 @@ def main():
 
     spice.emit({
         "drift_pct":       drift_pct(temps, currents),
+        "vertex_c":        vertex_c(temps, currents),
         "iout_min_ua":     low_ua,
         "iout_max_ua":     high_ua,
         "s_string":        s_string,

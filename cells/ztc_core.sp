@@ -7,34 +7,40 @@
 * ------------------------------------------------------------------------------
 * ZTC devices
 * ------------------------------------------------------------------------------
-* one unit for both, L >= 2 um keeps the Vds term of D's swing under 0.5%
-xmhi   D   T    VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmlo1  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* one unit for all, L >= 2 um keeps the Vds term of D's swing under 0.5%
+* L = 20 rather than 16 lifts M_HI's gate by 65 mV at the same 2.5 uA, which
+* nearly halves how far the drift vertex moves with the sheet corner
+xmhi   D   T    VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* two units at mid-string set the tt vertex near 37 C
+xmlo1  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmlo2  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * ------------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------------
 * 20 equal segments, 1.41 um wide so poly CD stays small against the sheet spread
-xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+* segment length puts tt at 9.66 uA and ss_rlow's peak at 12.69 uA, both held margins
+xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
 
 * ------------------------------------------------------------------------------
 * Feedback device and compensation

@@ -68,3 +68,132 @@ point with each block on its own supply), because its devices were drawn at
 the minimum length of 0.15 um, whose off-state leakage at ff and 125 C is
 large. Every buffer device is now 0.5 um long, and the macro draws 1.6 nA
 with EN low at ff_hot (powerdown bench).
+
+1.6 Drift vertex off centre
+===========================
+
+The output current bows over temperature, and the drift row measures its
+peak-to-peak, so the figure is smallest when the bow's vertex sits in the
+middle of -40 to 125 C. The drift bench prints the vertex as vertex_c, the
+temperature of the worst output's maximum (or its minimum, when the curve
+bows down), refined by a parabola through the three nearest sweep points. A
+curve whose extreme lies at an end of the sweep gives that end.
+
+With one M_LO on S10 and ZTC units of W = 1.2 um and L = 16 um, the vertex
+sat at 27.2 C at tt, -17.2 C at ff_rhigh and 72.0 C at ss_rlow, and
+drift_stretch was missed at ff_rhigh with 4.21 %. The vertex follows the
+voltage across the string. A sheet corner moves that voltage by about 5%,
+because the current follows R to the power -1.36, and the vertex moves with
+it by 29 to 31 C. A transistor corner moves it by 14 C.
+
+Candidates were first screened with a table model of the ZTC unit, made from
+the kit's drain current swept over gate voltage and temperature at
+Vds = 1.03 V and solved for the loop's balance at each corner. It placed
+the baseline's vertices within 2 C of the bench. The model is not part of
+the project. Every figure below comes from the drift bench at the five
+corners, run with `signoff sim signoff/ztcbias.toml drift --corner C
+--samples 0`, or from the same script with the netlist of the attempt.
+
+The attempts are listed below, with the worst drift and the current window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 36
+
+   * - Change
+     - Vertex at tt, spread over corners
+     - Worst drift
+     - Current window
+   * - Baseline, one M_LO on S10, L = 16 um, 20 segments of 23.5 um
+     - 27.2 C, -17.2 to 72.0 C
+     - 4.21 % at ff_rhigh
+     - 9.66 uA at tt, 7.43 to 12.69 uA
+   * - M_LO moved to S9, nothing else changed
+     - 37.9 C, -13.7 to 93.6 C
+     - 3.77 % at ss_rlow
+     - 9.68 uA at tt, 7.47 to 12.80 uA, over the 12.69 uA held so far
+   * - ZTC unit at L = 24 um
+     - none, ngspice finds no nfet_01v8 model bin for that length in a sweep of the unit
+     - none
+     - none
+   * - ZTC unit at L = 20 um, two M_LO on S10, segments of 24.93 um
+     - 36.8 C, 9.1 to 64.0 C
+     - 3.55 % at ff_rhigh
+     - 9.66 uA at tt, 7.45 to 12.693 uA
+   * - The same with segments of 24.935 um (kept)
+     - 36.6 C, 9.1 to 64.0 C
+     - 3.55 % at ff_rhigh, 3.32 % at ss_rlow
+     - 9.66 uA at tt, 7.44 to 12.690 uA
+
+Moving the tap alone centres tt, but ss_rlow's vertex then lies at 94 C and
+its peak rises 0.6% against tt. The string would have to be lengthened until
+tt fell to 9.60 uA to bring ss_rlow back to 12.69 uA. The longer unit runs
+M_HI's gate about 65 mV higher at the same 2.5 uA, which roughly halves how
+far the vertex moves with the sheet corner (-16.5 and +17.6 C). A second
+M_LO brings the tt vertex back down to 37 C. The string top then reaches
+1.20 V at ss_cold, inside its 1.3 V budget, and D's lower margin falls from
+0.19 to 0.12 V at ss_rlow. The loop gain is unchanged in form, and the
+stability bench gives 72.8 to 77.9 degrees.
+
+The model also screened three changes that were not simulated in full. A D
+load of three units with two M_HI raises the current through each ZTC unit
+by half and narrows the vertex spread to 35 C, but leaves the worst drift
+at 3.6% and triples the transconductance at D, so C_D would have to triple
+as well. A unit of W = 1.0 um widens the current window. A second low tap
+did not lower the worst drift.
+
+drift_stretch is still missed, at ff_rhigh and ss_rlow. The kept design
+bows by 2.6e-6 to 3.1e-6 per K², so 3% needs ff_rhigh's vertex above 18 C
+and ss_rlow's below 59 C, a spread of 41 C against the 55 C reached. Moving
+every vertex further up would raise ss_rlow's peak against tt, which the
+current window can't absorb (1.7).
+
+1.7 Output current window
+=========================
+
+Most of the 7 to 13 uA window is used between ff_rhigh and ss_rlow. The
+spread was split by running the drift bench with the transistor corner and
+the resistor corner swapped apart: `python3 benches/drift.py` under a copy of
+signoff's tt header with only the transistor files changed to ff or ss, or
+only the resistor and capacitor files changed to high or low, at the supply
+of the corner. The supply alone moves the current at tt by 0.01%.
+
+The split at 27 C is listed below, before and after the change of 1.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner part
+     - Before
+     - After
+   * - sheet high (tt transistors, 1.6 V)
+     - -16.0 %
+     - -16.1 %
+   * - ff transistors (nominal sheet, 1.6 V)
+     - -4.9 %
+     - -4.9 %
+   * - sheet low (tt transistors, 2.0 V)
+     - +24.3 %
+     - +24.4 %
+   * - ss transistors (nominal sheet, 2.0 V)
+     - +5.1 %
+     - +5.2 %
+   * - ff_rhigh, lowest over temperature against tt at 27 C
+     - -23.1 %
+     - -22.9 %
+   * - ss_rlow, highest over temperature against tt at 27 C
+     - +31.4 %
+     - +31.4 %
+
+The two parts multiply to within 0.1% of each whole corner. Of the window's
+logarithmic width, the sheet takes 73%, the ZTC voltage's shift with the
+transistor corner 19% and the drift inside the two corners the remaining 8%.
+The sheet's part follows R to the power -1.40 to -1.42 over the full corner, against
+the small-signal S of 1.36 that the bench prints, and S = n/(n-1) is fixed by
+how steeply the ZTC current rises at the gate voltage that cancels the
+string's tempco. None of the changes of 1.6 moved S by more than 0.02.
+
+The kept design narrows the window by 0.15%, through the drift at ff_rhigh,
+and holds each absolute row at its margin: tt at 9.66 uA, ff_rhigh at
+7.44 uA and ss_rlow at 12.690 uA. The window itself is not narrowed further.

@@ -71,11 +71,54 @@ def test_alive_band():
     assert not drift.alive([[1e-12, 1e-12]])
 
 
+# ------------------------------------------------------------------------------
+# Vertex
+# ------------------------------------------------------------------------------
+
+def test_vertex_of_a_peak_between_sweep_points():
+    current = 10e-6 * (1 - 2e-6 * (TEMPS - 42.5) ** 2)
+    assert drift.vertex_c(TEMPS, [current]) == pytest.approx(42.5, abs=1e-6)
+
+
+def test_vertex_of_a_valley():
+    current = 10e-6 * (1 + 3e-6 * (TEMPS - 61) ** 2)
+    assert drift.vertex_c(TEMPS, [current]) == pytest.approx(61, abs=1e-6)
+
+
+def test_vertex_in_a_descending_sweep():
+    current = 10e-6 * (1 - 2e-6 * (TEMPS + 12) ** 2)
+    assert drift.vertex_c(TEMPS[::-1], [current[::-1]]) == pytest.approx(-12, abs=1e-6)
+
+
+def test_vertex_of_the_worst_output_first_or_last():
+    # the deeper bow drifts more, so its vertex is the one given
+    worse = 10e-6 * (1 - 4e-6 * (TEMPS - 70) ** 2)
+    mild = 10e-6 * (1 - 1e-6 * (TEMPS + 10) ** 2)
+    assert drift.vertex_c(TEMPS, [worse, mild, mild, mild]) == pytest.approx(70, abs=1e-6)
+    assert drift.vertex_c(TEMPS, [mild, mild, mild, worse]) == pytest.approx(70, abs=1e-6)
+
+
+def test_vertex_of_monotonic_outputs_is_an_end():
+    rising = 10e-6 + 1e-9 * (TEMPS - 27)
+    assert drift.vertex_c(TEMPS, [rising]) == 125
+    assert drift.vertex_c(TEMPS, [rising[::-1]]) == -40
+    # bowed up and still rising at 125 C, so its peak is the hot end
+    assert drift.vertex_c(TEMPS, [10e-6 * (1 - 1e-6 * (TEMPS - 160) ** 2)]) == 125
+    # bowed down and still falling at 125 C, so its valley is the hot end
+    assert drift.vertex_c(TEMPS, [10e-6 * (1 + 1e-6 * (TEMPS - 160) ** 2)]) == 125
+
+
+def test_vertex_needs_three_temperatures():
+    with pytest.raises(spice.BenchError):
+        drift.vertex_c(np.array([-40.0, 125.0]), [[10e-6, 10e-6]])
+
+
 def test_recorded_sweep_at_tt():
     table = spice.read_table(CASES / "drift_sweep_tt.txt")
     currents = [table[f"iout{k}"] for k in range(4)]
     assert drift.drift_pct(table["temp-sweep"], currents) == pytest.approx(2.0966, abs=1e-3)
     assert drift.current_range_ua(currents) == pytest.approx((9.4571, 9.6596), abs=1e-3)
+    assert drift.vertex_c(table["temp-sweep"], currents) == pytest.approx(27.17, abs=0.01)
 
 
 # ------------------------------------------------------------------------------

@@ -49,35 +49,45 @@ while the supply ramps.
 ## 3 Results
 
 The table below gives the worst figure of each row over the five corners of
-the specification, from `signoff run signoff/ztcbias.toml` on the schematic
-of all four blocks, with kit junction areas and estimated wire loads. Mismatch
-rows use 30 fixed-seed samples at tt. No layout has been drawn yet, so no
-figure comes from an extracted netlist.
+the specification, on the schematic of all four blocks, with kit junction
+areas and estimated wire loads. Each bench was run at every corner with
+`signoff sim signoff/ztcbias.toml BENCH --corner C --samples 0`, and the
+mismatch bench with its 30 fixed-seed samples at tt. The rows marked with an
+asterisk were last run whole with `signoff run`, before the ZTC unit moved to
+L = 20 um, and must be run again. No layout has been drawn yet, so no figure
+comes from an extracted netlist.
 
-| Row                  | Limit           | Worst figure | Corner        |
-|----------------------|-----------------|--------------|---------------|
-| drift                | ≤ 6 %           | 4.21 %       | ff_rhigh      |
-| drift_stretch        | ≤ 3 % (stretch) | 4.21 %, missed | ff_rhigh    |
-| iout_low             | ≥ 7.0 uA        | 7.43 uA      | ff_rhigh      |
-| iout_high            | ≤ 13.0 uA       | 12.69 uA     | ss_rlow       |
-| regulation           | ≤ 1.5 %         | 0.20 %       | ss_cold       |
-| mismatch             | sigma ≤ 1 %     | 0.61 %       | tt            |
-| wakeup               | ≤ 5 us          | 3.13 us      | ss_cold       |
-| ready_early          | ≤ 5 %           | 0.079 %      | ss_cold       |
-| ready_mismatch       | ≤ 5 %           | 0.116 %      | tt, sample 25 |
-| powerdown            | ≤ 500 nA        | 1.6 nA       | ff_hot        |
-| quiescent            | ≤ 80 uA         | 31.7 uA      | tt            |
-| function_typ         | 9.5 to 10.5 uA  | 9.66 uA      | tt            |
-| function             | ≥ 2 cycles      | 2            | every corner  |
-| stability            | ≥ 45 deg        | 75.2 deg     | ss_cold       |
-| stability_mismatch   | ≥ 45 deg        | 77.5 deg     | tt, sample 19 |
-| startup              | 7.0 to 13.0 uA  | 7.43 uA      | ff_rhigh      |
-| startup_mismatch     | 7.0 to 13.0 uA  | 9.34 uA      | tt, sample 10 |
-| model                | ≤ 1 %           | not built    |               |
+| Row                  | Limit           | Worst figure   | Corner        |
+|----------------------|-----------------|----------------|---------------|
+| drift                | ≤ 6 %           | 3.55 %         | ff_rhigh      |
+| drift_stretch        | ≤ 3 % (stretch) | 3.55 %, missed | ff_rhigh      |
+| iout_low             | ≥ 7.0 uA        | 7.44 uA        | ff_rhigh      |
+| iout_high            | ≤ 13.0 uA       | 12.69 uA       | ss_rlow       |
+| regulation           | ≤ 1.5 %         | 0.20 %         | ss_cold       |
+| mismatch             | sigma ≤ 1 %     | 0.54 %         | tt            |
+| wakeup               | ≤ 5 us          | 3.15 us        | ss_cold       |
+| ready_early          | ≤ 5 %           | 0.079 %        | ff_rhigh      |
+| ready_mismatch *     | ≤ 5 %           | 0.116 %        | tt, sample 25 |
+| powerdown            | ≤ 500 nA        | 1.6 nA         | ff_hot        |
+| quiescent            | ≤ 80 uA         | 31.7 uA        | tt            |
+| function_typ         | 9.5 to 10.5 uA  | 9.66 uA        | tt            |
+| function             | ≥ 2 cycles      | 2              | every corner  |
+| stability            | ≥ 45 deg        | 72.8 deg       | ss_cold       |
+| stability_mismatch * | ≥ 45 deg        | 77.5 deg       | tt, sample 19 |
+| startup              | 7.0 to 13.0 uA  | 7.44 uA        | ff_rhigh      |
+| startup_mismatch *   | 7.0 to 13.0 uA  | 9.34 uA        | tt, sample 10 |
+| model                | ≤ 1 %           | not built      |               |
+
+The drift bench also prints the vertex temperature (vertex_c), at which the
+worst output reaches its extreme. It lies at 36.6 C at tt and spreads from
+9.1 C (ff_rhigh) to 64.0 C (ss_rlow) over the five corners. drift_stretch is
+missed at ff_rhigh and at ss_rlow (3.32 %). Design failures 1.6 and 1.7 give
+the attempts and the split of the current spread.
 
 The project adds three rows of its own. The delay from EN to READY is held
-under 15 us (worst 10.31 us at ss_cold, 10.57 us in the mismatch run), and
-the wake-up time is held under 5 us in every mismatch sample (worst 1.88 us).
+under 15 us (worst 10.30 us at ss_cold, and 10.57 us in the last mismatch
+run), and the wake-up time is held under 5 us in every mismatch sample
+(worst 1.88 us in the last mismatch run).
 
 The run ends with SIGNOFF OPEN, because the items of signoff/pending are not
 built yet: the Verilog-A model, the core's layout, the datasheet and the

@@ -7,60 +7,56 @@
 * ------------------------------------------------------------------------------
 * ZTC devices
 * ------------------------------------------------------------------------------
-* one unit for all, L >= 2 um keeps the Vds term of D's swing under 0.5%
-* L = 20 rather than 16 lifts M_HI's gate by 65 mV at the same 2.5 uA, which
-* nearly halves how far the drift vertex moves with the sheet corner
-xmhi   D   T    VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
-
-* two units at mid-string set the tt vertex near 37 C
-xmlo1  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmlo2  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* one unit for both, L >= 2 um keeps the Vds term of D's swing under 0.5%
+* Longer units with a second M_LO centre the drift vertex better, but sink
+* too little at the string's highest top and let the loop latch at 1.6 V.
+xmhi   D   T    VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmlo1  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * ------------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------------
 * 20 equal segments, 1.41 um wide so poly CD stays small against the sheet spread
-* segment length puts tt at 9.66 uA and ss_rlow's peak at 12.69 uA, both held margins
-xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=24.935
-xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=24.935
+xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
 
 * ------------------------------------------------------------------------------
 * Feedback device and compensation
 * ------------------------------------------------------------------------------
-* overdrive near 0.25 V with 0.15 V across the degeneration keeps D inside its window
-* degeneration caps the input current, so the loop has no second state at the rail
-* Each degeneration resistor is drawn as four segments in series. A segment is
-* 15.26 um long, so that the three extra contact heads leave the total of one
-* 64 um resistor unchanged at the nominal sheet resistance.
+* overdrive near 0.25 V with 0.19 V across the degeneration keeps D inside its window
+* The degeneration (about 75 kOhm) caps the input current, so the loop has no
+* second state with the string top at the rail. At 60 kOhm that state was
+* reached at 1.5 V with slow devices and low resistors.
+* four series segments each, as drawn
 xmf    PIN  D    SF   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrf1   SF   SF1  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrf2   SF1  SF2  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrf3   SF2  SF3  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrf4   SF3  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrf1   SF   SF1  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrf2   SF1  SF2  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrf3   SF2  SF3  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrf4   SF3  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 * copy of xmf, biases the cascode gate
 xmfb   PCB  D    SFB  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrfb1  SFB  SFB1 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrfb2  SFB1 SFB2 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrfb3  SFB2 SFB3 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrfb4  SFB3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrfb1  SFB  SFB1 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrfb2  SFB1 SFB2 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrfb3  SFB2 SFB3 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrfb4  SFB3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 
 * dominant pole at D
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -121,10 +117,10 @@ xmcr   ITHR PCB  PXR VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * released it only after the mirror input had discharged, with D 0.1 to
 * 0.2 V past its working point, and every wake-up overshot by 60 to 100%.
 xmsn   X    D    SSN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrsn1  SSN  SSN1 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrsn2  SSN1 SSN2 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrsn3  SSN2 SSN3 VSS sky130_fd_pr__res_high_po_0p35 l=15.26
-xrsn4  SSN3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=15.26
+xrsn1  SSN  SSN1 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrsn2  SSN1 SSN2 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrsn3  SSN2 SSN3 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrsn4  SSN3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 * pull-up of 20 to 60% of M_F's final current over the corners, so the
 * injector lets go below the working point and never holds on
 xmsp   X    ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42

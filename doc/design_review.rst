@@ -130,13 +130,22 @@ notes, which give every attempt.
      - The drift vertex sits at 25 C at tt, -15 C at ff_rhigh and 70 C at
        ss_rlow, so drift_stretch misses at ff_rhigh (4.21%).
      - moderate
-     - VERTEX_FIX
+     - ZTC units lengthened to L = 20 um, which halves the vertex's move
+       with the sheet corner, a second M_LO on S10, and string segments of
+       24.935 um. The tt vertex moved to 37 C and the spread to 19 to 64 C.
+       drift_stretch is still missed (3.59% at ff_rhigh, 3.32% at ss_rlow)
+       and stays listed, since it gates nothing.
      - drift bench prints vertex_c; drift_stretch (stretch row)
    * - 12
      - The current window is nearly used up: 9.66 uA at tt against the
        9.5 uA floor of function_typ, 12.69 uA at ss_rlow against 13 uA.
      - moderate
-     - WINDOW_FIX
+     - The spread was split by swapping the transistor and resistor corners
+       apart. The sheet takes 73% of the window's logarithmic width, the ZTC
+       voltage's shift with process 19% and the drift 8%. No change of the
+       taps, counts or string length moves the sensitivity to the sheet, so
+       the window is held at its margins (9.66 uA at tt, 7.44 and 12.69 uA
+       at the extremes) rather than narrowed.
      - iout_low, iout_high, function_typ; the drift bench prints s_string
    * - 13
      - The core's enable switches xmepg and xmend are 0.15 um long and leak

@@ -9,16 +9,16 @@
 # strips of a device.
 
 set low_tap      10
-set low_count    2
+set low_count    1
 set string_count 20
-set string_l     24.935
+set string_l     23.5
 set rf_segments  4
-set rf_l         15.26
+set rf_l         19.1
 
 #            name    model  w     l     left   gate   right
 set devices {
-             xmhi    nfet   1.2   20    VSS    T      D
-             xmlo    nfet   1.2   20    VSS    TAP    D
+             xmhi    nfet   1.2   16    VSS    T      D
+             xmlo    nfet   1.2   16    VSS    TAP    D
              xmf     nfet   1.2   4.5   PIN    D      SF
              xmfb    nfet   1.2   4.5   PCB    D      SFB
              xcd1    nfet   16    20    VSS    D      VSS
@@ -59,7 +59,7 @@ set devices {
              xmcb4   pfet   8     1     PXB4   PCB    IBANK
              dmirror pfet   24    1     VDD    VDD    VDD
              dcasc   pfet   8     1     VDD    VDD    VDD
-             dztc    nfet   1.2   20    VSS    VSS    VSS
+             dztc    nfet   1.2   16    VSS    VSS    VSS
 }
 foreach {name model w l left gate right} $devices {
     set device($name) [list $model $w $l $left $gate $right]

@@ -32,6 +32,10 @@ cout3  IOUT3  0      2p
 rout3  IOUT3  NOUT3  1k
 vout3  NOUT3  NPIN   0
 
+* more iterations for the operating point and each sweep point, so that no
+* point falls back to a transient operating point
+.options itl1=500 itl2=200
+
 .control
 save vout0#branch vout1#branch vout2#branch vout3#branch
 

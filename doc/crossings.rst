@@ -11,7 +11,8 @@ and set the resistors against the transistors at one temperature each. The
 ZTC voltage, the string's resistance and every device's headroom move on
 their own with process, supply and temperature, so the macro is also run at
 the crossings that those corners leave apart. Every case below is run on the
-schematic of all four blocks, outside CI, from crossings/ztcbias.toml.
+extracted core with the other blocks as schematic, outside CI, from
+crossings/ztcbias.toml.
 
 The cases and the reason for each are listed below. Resistors and capacitors
 are nominal unless the table gives a corner.
@@ -101,8 +102,7 @@ than 0.1 nA, 0.02 and 0.01 percentage points, all far inside their limits.
 
 Each block is run by its shortest bench that reaches the figure the
 specification holds it to. The benches are listed below. Each takes seconds
-per case, so the whole run of 11 cases takes about seven minutes on two
-cores.
+per case, and the whole run of 11 cases took 4.3 minutes on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +142,11 @@ The figures of every case are given below against the binding limits of the
 specification. The specification binds wake-up only at the slow corner, 1.6 V
 and cold, and power-down only at the fast corner, 2.0 V and 125 C, but both
 are held to their limits at every case here. The drift column also shows the
-stretch limit of 3%, which gates nothing.
+stretch limit of 3%, which gates nothing. Every figure comes from the
+extracted core with the other blocks as schematic.
 
-No binding limit is missed at any case. The stretch drift limit is missed at
-four cases, as it is at the sign-off corners.
+No binding limit is missed at any case. The stretch limit of drift is missed
+at four cases, as it is at the sign-off corner ff_rhigh.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +162,7 @@ four cases, as it is at the sign-off corners.
      - Power-down (nA)
      - Start-up (uA)
    * - Limit
-     - 6
+     - 6 (3)
      - 7.0
      - 13.0
      - 1.5
@@ -170,127 +171,126 @@ four cases, as it is at the sign-off corners.
      - 500
      - 7.0 to 13.0
    * - ss_cold_1v6
-     - 1.50
+     - 1.51
      - 10.01
      - 10.16
-     - 0.17
-     - 2.85
-     - 0.082
+     - 0.31
+     - 3.48
+     - 0.075
      - 0.04
      - 10.01
    * - ss_cold_2v0
      - 1.52
      - 10.00
      - 10.16
-     - 0.17
-     - 1.26
-     - 0.078
+     - 0.31
+     - 1.09
+     - 0.069
      - 0.05
      - 10.01
    * - ff_hot_1v6
      - 2.76
      - 8.94
      - 9.20
-     - 0.13
-     - 1.96
-     - 0.077
-     - 1.52
+     - 0.23
+     - 3.69
+     - 0.083
+     - 1.46
      - 8.94
    * - ss_rlow_cold
-     - 3.04, stretch missed
+     - 3.03, stretch missed
      - 12.31
      - 12.70
-     - 0.14
-     - 2.76
-     - 0.068
+     - 0.38
+     - 3.53
+     - 0.082
      - 0.04
      - 12.31
    * - ss_rlow_hot
-     - 3.04, stretch missed
+     - 3.03, stretch missed
      - 12.31
      - 12.70
-     - 0.42
-     - 3.73
-     - 0.071
-     - 1.10
-     - 12.66
+     - 0.44
+     - 4.35
+     - 0.084
+     - 1.05
+     - 12.65
    * - ff_rhigh_cold
-     - 4.21, stretch missed
+     - 4.20, stretch missed
      - 7.43
      - 7.76
-     - 0.26
-     - 2.89
-     - 0.084
+     - 0.36
+     - 3.07
+     - 0.065
      - 0.04
      - 7.75
    * - ff_rhigh_hot
-     - 4.21, stretch missed
+     - 4.20, stretch missed
      - 7.43
      - 7.76
-     - 0.16
-     - 2.36
-     - 0.079
-     - 1.52
+     - 0.28
+     - 3.61
+     - 0.078
+     - 1.46
      - 7.43
    * - sf_cold
      - 2.52
      - 9.02
      - 9.25
-     - 0.21
-     - 2.98
-     - 0.086
+     - 0.29
+     - 3.60
+     - 0.076
      - 0.04
      - 9.18
    * - sf_hot
      - 2.52
      - 9.02
      - 9.25
-     - 0.13
-     - 3.15
-     - 0.083
-     - 1.68
+     - 0.21
+     - 4.14
+     - 0.085
+     - 1.61
      - 9.02
    * - fs_cold
      - 1.72
      - 9.90
      - 10.07
-     - 0.18
-     - 1.89
-     - 0.073
+     - 0.55
+     - 3.00
+     - 0.062
      - 0.04
      - 9.95
    * - fs_hot
      - 1.72
      - 9.90
      - 10.07
-     - 0.11
-     - 2.85
-     - 0.071
-     - 1.05
+     - 0.19
+     - 3.79
+     - 0.078
+     - 1.00
      - 9.90
 
-Iout min and Iout max are the extremes of any output over the drift sweep,
-the start-up figure is the output furthest from 10 uA after the ramp, and
-the READY error is the largest distance of any output from its final value
-while READY is high.
+The wake-up's overshoot stays under 0.01% at every case but ss_cold_2v0,
+where it is 3.3%, against the 10% that the project holds at the sign-off
+corners.
 
 ===========
 4 Margins
 ===========
 
-The smallest margins found are at ss_rlow_hot. Its wake-up of 3.73 us is the
-slowest of every case and above the 3.13 us of the sign-off corner ss_cold,
-and its regulation of 0.42% is mostly the supply term (0.35%, against 0.02%
-at ss_rlow_cold). The same case at 2.0 V wakes up in 1.45 us.
+The smallest margins are at ss_rlow_hot, 1.6 V. Its wake-up of 4.35 us is
+the slowest of every case, and its regulation of 0.44% is mostly the supply
+term (0.32%, against 0.02% at ss_rlow_cold). The string top sits near 1.3 V
+there, so the four string cascodes run close to triode at 1.6 V. Node D
+comes within 0.13 V of its window's top (VDD - 0.3 V) at ss_rlow_cold and
+ss_rlow_hot, the least of every case.
 
-The operating point of the macro at ss_rlow_hot, 1.6 V, with the pins at
-0.9 V, gives the cause of the supply term. The string top T sits at 1.29 V
-(1.15 V at -40 C), so the four string cascodes (xmct1 to xmct4) are left
-with a Vds of 0.097 V against a Vdsat of 0.150 V and run in triode. At 2.0 V
-they have 0.31 V of margin. The wake-up at 1.6 V was not traced to this
-device separately. The drift bench shows the same shortage of headroom, as
-node D comes within 0.18 V of its window's top (VDD - 0.3 V) at ss_rlow_cold
-and ss_rlow_hot, the least of every case.
+The first run of these cases found the loop in a second state at slow
+devices, 1.6 V and nominal or low resistors, with 19 to 22 uA at the output
+(design failure 1.9). After the fix, the drift and startup benches were run
+once more at ss_rlow_cold and ss_rlow_hot with the supply at 1.5 V, below the
+specification's range, to measure the margin to that state. Both stayed on
+the working point (12.3 to 12.9 uA), with D at the top of its window.
 
 =====
 5 Run
@@ -303,16 +303,16 @@ with the circuit of this revision.
 
    make crossings
 
-It runs ``signoff sim -j 2 crossings/ztcbias.toml drift regulation wakeup
-powerdown startup --corner CASE --samples 0`` once for each case, so that
-each row is judged at that case alone, and writes every log and the summary
-to build/crossings/. The summary lists every figure and row of every case,
-and the target fails when a row is missed or a bench gives no figure.
+It builds the core's layout and runs ``signoff sim -j 4 crossings/ztcbias.toml
+drift regulation wakeup powerdown startup --corner CASES --samples 0`` once,
+with the 11 cases of section 1, and writes the log to build/crossings.log and
+signoff's own tables to build/crossings/spec/. The 1.5 V runs of section 4
+added ``--at vdd=1.5`` at two cases.
 
 The configuration contains the same cells and benches as the sign-off
-configuration and includes the locked limits of the macro, whose rows
-signoff then judges at each case, since ``--corner`` replaces the corners
-that a row names. Their five corners come with the include and are never
-run, because every run names its case. Without the include, ``signoff sim``
-still runs and prints every figure, with no row needed, but writes no value
-to spec/values.csv or spec/table.md, which hold rows only.
+configuration, with the core's layout, and includes the locked limits of the
+macro, whose rows signoff then judges at each case, since ``--corner``
+replaces the corners that a row names. Their five corners come with the
+include and are never run, because the run names its cases. The project's
+own rows (overshoot, READY delay) are not included, and their figures are
+read from the log.

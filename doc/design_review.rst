@@ -102,9 +102,9 @@ the loop with M_F and its equilibrium, and the CPU time of verification.
 =================================
 
 The first whole macro was reviewed from its netlists and the waveforms of
-its benches at the five corners. Each finding is listed below with its fix
-and the run that covers it. Rows 11 and 12 are completed in the failure
-notes, which give every attempt.
+its benches at the five corners, and row 14 came from the crossing runs.
+Each finding is listed below with its fix and the run that covers it. The
+failure notes give every attempt behind rows 10 to 12 and 14.
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +130,12 @@ notes, which give every attempt.
      - The drift vertex sits at 25 C at tt, -15 C at ff_rhigh and 70 C at
        ss_rlow, so drift_stretch misses at ff_rhigh (4.21%).
      - moderate
-     - ZTC units lengthened to L = 20 um, which halves the vertex's move
-       with the sheet corner, a second M_LO on S10, and string segments of
-       24.935 um. The tt vertex moved to 37 C and the spread to 19 to 64 C.
-       drift_stretch is still missed (3.59% at ff_rhigh, 3.32% at ss_rlow)
-       and stays listed, since it gates nothing.
+     - The drift bench prints the vertex. ZTC units of L = 20 um with a
+       second M_LO moved the tt vertex to 37 C and the worst drift to
+       3.55%, but let the loop latch at the crossings (row 14), so they
+       were taken back. The vertex stays at 27 C at tt, -17 C at ff_rhigh
+       and 72 C at ss_rlow, and drift_stretch stays listed at 4.20%, since
+       it gates nothing.
      - drift bench prints vertex_c; drift_stretch (stretch row)
    * - 12
      - The current window is nearly used up: 9.66 uA at tt against the
@@ -144,7 +145,7 @@ notes, which give every attempt.
        apart. The sheet takes 73% of the window's logarithmic width, the ZTC
        voltage's shift with process 19% and the drift 8%. No change of the
        taps, counts or string length moves the sensitivity to the sheet, so
-       the window is held at its margins (9.66 uA at tt, 7.44 and 12.69 uA
+       the window is held at its margins (9.66 uA at tt, 7.43 and 12.69 uA
        at the extremes) rather than narrowed.
      - iout_low, iout_high, function_typ; the drift bench prints s_string
    * - 13
@@ -156,3 +157,12 @@ notes, which give every attempt.
        the switches drawn, removed and at 0.5 um, so their effect is under
        0.01%.
      - drift at ff_hot
+   * - 14
+     - At the crossings with slow devices at 1.6 V and nominal or low
+       resistors the loop latched at 19 to 22 uA with D above its window,
+       the state of the first design failure with the string at the rail.
+     - serious
+     - M_F's degeneration raised from 60 to 75 kOhm, ZTC units kept at
+       L = 16 um. No second state down to 1.5 V at those cases.
+     - make crossings (doc/crossings.rst), outside CI; drift and startup at
+       every corner

@@ -188,11 +188,17 @@ at 3.6% and triples the transconductance at D, so C_D would have to triple
 as well. A unit of W = 1.0 um widens the current window. A second low tap
 did not lower the worst drift.
 
-drift_stretch is still missed, at ff_rhigh and ss_rlow. The kept design
-bows by 2.6e-6 to 3.1e-6 per K², so 3% needs ff_rhigh's vertex above 18 C
-and ss_rlow's below 59 C, a spread of 41 C against the 55 C reached. Moving
-every vertex further up would raise ss_rlow's peak against tt, which the
-current window can't absorb (1.8).
+With the longer units drift_stretch was still missed, at ff_rhigh and
+ss_rlow. That design bows by 2.6e-6 to 3.1e-6 per K², so 3% needs
+ff_rhigh's vertex above 18 C and ss_rlow's below 59 C, a spread of 41 C
+against the 55 C reached. Moving every vertex further up would raise
+ss_rlow's peak against tt, which the current window can't absorb (1.8).
+
+The last attempt was taken back after the crossing runs (1.9). With units
+of L = 20 um the loop latched at 1.6 V with slow devices and low or nominal
+resistors, so the core returned to one M_LO on S10 and units of L = 16 um.
+The drift row keeps its 4.20% at ff_rhigh, and drift_stretch stays listed
+with that figure.
 
 1.8 Output current window
 =========================
@@ -240,6 +246,50 @@ the small-signal S of 1.36 that the bench prints, and S = n/(n-1) is fixed by
 how steeply the ZTC current rises at the gate voltage that cancels the
 string's tempco. None of the changes of 1.7 moved S by more than 0.02.
 
-The kept design narrows the window by 0.15%, through the drift at ff_rhigh,
-and holds each absolute row at its margin: tt at 9.66 uA, ff_rhigh at
-7.44 uA and ss_rlow at 12.690 uA. The window itself is not narrowed further.
+No change of the loop narrowed the window, because none moved the
+sensitivity to the sheet. The design that was kept holds each absolute row
+at its margin, with the core extracted: 9.659 uA at tt (9.661 uA before),
+7.433 uA at ff_rhigh (7.432 uA) and 12.687 uA at ss_rlow (12.689 uA).
+
+1.9 Second stable state at the crossings
+========================================
+
+The first run of `make crossings` after the change of 1.7 found the loop in
+a second state at the cases with slow devices at 1.6 V and nominal or low
+resistors: 19.0 uA at -40 C in the drift sweep of ss_cold_1v6, 22.4 uA in
+the sweep of ss_rlow_cold and in the start-up of ss_rlow_hot, and
+regulation of 100% there. Node D sat 0.11 to 0.19 V above the top of its
+window. This is the state of 1.2. With D high, M_F draws all the current
+that the mirror input's headroom allows, the string top runs out of headroom
+near 1.3 V at 1.6 V, and the ZTC devices with their gates there sink less
+than the D load sources. The units of L = 20 um sink about a fifth less at
+that gate voltage than those of L = 16 um, and the string top sat 65 mV
+higher.
+
+The attempts are listed below. Each was run with `signoff sim` on the
+crossing configuration at ss_cold_1v6, ss_rlow_cold and ss_rlow_hot, with
+the drift, startup and regulation benches, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - xmpb widened from 2 to 4 and to 8 um, to give the string top more
+       room below the cascode
+     - Still latched (22.1 and 21.8 uA), because the main units then lose
+       the drain voltage that the cascode gained.
+   * - Units of L = 16 um and one M_LO, as before 1.7
+     - No second state at 1.6 V and at 1.55 V, but latched at 1.5 V
+       (18.5 uA), so less than 0.1 V of margin.
+   * - The same with M_F's degeneration raised from 60 to 75 kOhm
+       (segments of 19.1 um, the start-up's sense copy too)
+     - Kept. No second state at 1.5 V (12.3 to 12.9 uA, extracted core).
+       D's top margin falls from 0.26 to 0.22 V at ss_cold.
+   * - Units of L = 20 um and two M_LO with the 75 kOhm degeneration
+     - Still latched at 1.6 V (19.2 uA at ss_rlow_hot).
+
+The larger degeneration lowers the current that M_F can draw with D at the
+rail below what the ZTC devices sink with the string top at its limit. The
+crossing runs then meet every binding limit at all 11 cases.

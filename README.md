@@ -49,67 +49,80 @@ while the supply ramps.
 ## 3 Results
 
 The table below gives the worst figure of each row over the five corners of
-the specification, on the schematic of all four blocks, with kit junction
-areas and estimated wire loads. Each bench was run at every corner with
-`signoff sim signoff/ztcbias.toml BENCH --corner C --samples 0`, and the
-mismatch bench with its 30 fixed-seed samples at tt. The rows marked with an
-asterisk were last run whole with `signoff run`, before the ZTC unit moved to
-L = 20 um, and must be run again. No layout has been drawn yet, so no figure
-comes from an extracted netlist.
+the specification, from `make signoff` (which runs `signoff run` on
+signoff/ztcbias.toml and signoff/ztc_core.toml) at this revision. Every row
+runs on the extracted netlist of the drawn core with the other three blocks
+as schematic, with kit junction areas and estimated wire loads. Mismatch rows
+use 30 fixed-seed samples at tt.
 
 | Row                  | Limit           | Worst figure   | Corner        |
 |----------------------|-----------------|----------------|---------------|
-| drift                | ≤ 6 %           | 3.55 %         | ff_rhigh      |
-| drift_stretch        | ≤ 3 % (stretch) | 3.55 %, missed | ff_rhigh      |
-| iout_low             | ≥ 7.0 uA        | 7.44 uA        | ff_rhigh      |
+| drift                | ≤ 6 %           | 4.20 %         | ff_rhigh      |
+| drift_stretch        | ≤ 3 % (stretch) | 4.20 %, missed | ff_rhigh      |
+| iout_low             | ≥ 7.0 uA        | 7.43 uA        | ff_rhigh      |
 | iout_high            | ≤ 13.0 uA       | 12.69 uA       | ss_rlow       |
-| regulation           | ≤ 1.5 %         | 0.20 %         | ss_cold       |
-| mismatch             | sigma ≤ 1 %     | 0.54 %         | tt            |
-| wakeup               | ≤ 5 us          | 3.15 us        | ss_cold       |
-| ready_early          | ≤ 5 %           | 0.079 %        | ff_rhigh      |
-| ready_mismatch *     | ≤ 5 %           | 0.116 %        | tt, sample 25 |
-| powerdown            | ≤ 500 nA        | 1.6 nA         | ff_hot        |
-| quiescent            | ≤ 80 uA         | 31.7 uA        | tt            |
+| regulation           | ≤ 1.5 %         | 0.29 %         | ss_cold       |
+| mismatch             | sigma ≤ 1 %     | 0.43 %         | tt            |
+| wakeup               | ≤ 5 us          | 3.50 us        | ss_cold       |
+| ready_early          | ≤ 5 %           | 0.089 %        | ff_hot        |
+| ready_mismatch       | ≤ 5 %           | 0.16 %         | tt, sample 21 |
+| powerdown            | ≤ 500 nA        | 1.5 nA         | ff_hot        |
+| quiescent            | ≤ 80 uA         | 32.0 uA        | tt            |
 | function_typ         | 9.5 to 10.5 uA  | 9.66 uA        | tt            |
 | function             | ≥ 2 cycles      | 2              | every corner  |
-| stability            | ≥ 45 deg        | 72.8 deg       | ss_cold       |
-| stability_mismatch * | ≥ 45 deg        | 77.5 deg       | tt, sample 19 |
-| startup              | 7.0 to 13.0 uA  | 7.44 uA        | ff_rhigh      |
-| startup_mismatch *   | 7.0 to 13.0 uA  | 9.34 uA        | tt, sample 10 |
+| stability            | ≥ 45 deg        | 77.4 deg       | ss_cold       |
+| stability_mismatch   | ≥ 45 deg        | 79.6 deg       | tt, sample 23 |
+| startup              | 7.0 to 13.0 uA  | 7.43 uA        | ff_rhigh      |
+| startup_mismatch     | 7.0 to 13.0 uA  | 9.23 uA        | tt, sample 29 |
 | model                | ≤ 1 %           | not built      |               |
+| core_drift (core)    | ≤ 6 %           | 4.22 %         | ff_rhigh      |
 
-The drift bench also prints the vertex temperature (vertex_c), at which the
-worst output reaches its extreme. It lies at 36.6 C at tt and spreads from
-9.1 C (ff_rhigh) to 64.0 C (ss_rlow) over the five corners. drift_stretch is
-missed at ff_rhigh and at ss_rlow (3.32 %). Design failures 1.6 and 1.7 give
-the attempts and the split of the current spread.
+The project adds rows of its own, also met at every corner and in every
+mismatch sample. The delay from EN to READY is held under 15 us (worst
+9.81 us at ss_cold, 9.58 us in the mismatch run), the wake-up time under
+5 us in every mismatch sample (worst 2.78 us), and the wake-up's overshoot
+(the largest excess of any output over its final value) under 10% (worst
+0.006% at ss_rlow, 0.003% in the mismatch run).
 
-The project adds three rows of its own. The delay from EN to READY is held
-under 15 us (worst 10.30 us at ss_cold, and 10.57 us in the last mismatch
-run), and the wake-up time is held under 5 us in every mismatch sample
-(worst 1.88 us in the last mismatch run).
+The drift bench also prints the temperature of the current's extreme
+(vertex_c), 27 C at tt, -17 C at ff_rhigh and 72 C at ss_rlow. Design
+failure 1.7 gives the attempts to centre it, and 1.8 the split of the
+current spread between ff_rhigh and ss_rlow. The sheet resistance of the
+string accounts for 73% of that spread on a logarithmic scale, the shift of
+the ZTC voltage with the transistor corner for 19%, and the drift within the
+two corners for 8%.
 
-The run ends with SIGNOFF OPEN, because the items of signoff/pending are not
-built yet: the Verilog-A model, the core's layout, the datasheet and the
-planted faults.
+The drawn core occupies 97.3 um by 103.9 um (10,103 um² from the LVS check).
+Its configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
+core_drift, and ends with SIGNOFF PASS. The macro's configuration ends with
+SIGNOFF OPEN, because the items of signoff/pending are not built yet (the
+Verilog-A model, its planted fault and the datasheet) and the stretch row is
+missed. Two planted faults are caught. A cascode-bias diode drawn short in
+the output bank fails regulation, and a string cascode wired to the bank in
+the core's layout fails LVS.
+
+The shortest bench of each block was also run at 11 crossings of the
+specification's ranges (`make crossings`, outside CI). Every binding limit
+is met there. doc/crossings.rst gives the cases and figures.
 
 ## 4 Use
 
-The project needs ngspice, make, Python 3 and the `signoff` command, with
-the sky130 PDK under PDK_ROOT. `signoff` is the project's sign-off, and only a
-run whose last line reads SIGNOFF PASS is signed off. The Python packages are
-listed in requirements.txt.
+The project needs ngspice, Magic, make, Python 3 and the `signoff` command,
+with the sky130 PDK under PDK_ROOT. `signoff` is the project's sign-off, and
+only a run whose last line reads SIGNOFF PASS is signed off. make installs
+the Python packages of requirements.txt into build/venv on first use.
 
 The commands below run the macro and its tests from the project's root.
 
-| Command     | Action                                                                 |
-|-------------|------------------------------------------------------------------------|
-| `make`      | runs every bench on the whole macro at tt and prints its figures       |
-| `make test` | runs pytest, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
-| `make crossings` | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
+| Command              | Action                                                                 |
+|----------------------|------------------------------------------------------------------------|
+| `make`               | draws the core and runs every bench on the whole macro at tt           |
+| `make test`          | runs pytest, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make layout`        | draws the core with Magic into build/layout/ztc_core.gds               |
+| `make layout-picture`| renders the drawn core to doc/ztc_core_layout.png                      |
+| `make crossings`     | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
 
-CI runs `.ci/run`, which installs the Python packages into build/ and calls
-`make test`.
+CI runs `.ci/run`, which checks for the tools and calls `make test`.
 
 ## 5 Contents
 
@@ -118,8 +131,9 @@ The project's folders are listed below.
 | Folder     | Contents                                                        |
 |------------|-----------------------------------------------------------------|
 | cells/     | the four blocks and the top cell                                |
+| layout/    | Magic script of the core and the script of its picture          |
 | benches/   | ngspice decks and Python measurement scripts                    |
-| tests/     | pytest tests of the measurement scripts, inputs in tests/cases/ |
-| signoff/   | sign-off configuration, locked limits and the pending list      |
+| tests/     | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/   | sign-off configurations, locked limits and the pending list     |
 | crossings/ | configuration of the crossing runs, outside CI                  |
-| doc/       | design review table, design failure notes and crossing results  |
+| doc/       | design review table, design failure notes, crossing results and the layout picture |

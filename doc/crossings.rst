@@ -174,7 +174,7 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - 1.51
      - 10.01
      - 10.16
-     - 0.31
+     - 0.25
      - 3.48
      - 0.075
      - 0.04
@@ -183,7 +183,7 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - 1.52
      - 10.00
      - 10.16
-     - 0.31
+     - 0.25
      - 1.09
      - 0.069
      - 0.05
@@ -201,7 +201,7 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - 3.03, stretch missed
      - 12.31
      - 12.70
-     - 0.38
+     - 0.20
      - 3.53
      - 0.082
      - 0.04
@@ -255,7 +255,7 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - 1.72
      - 9.90
      - 10.07
-     - 0.55
+     - 0.26
      - 3.00
      - 0.062
      - 0.04

@@ -121,7 +121,7 @@ xrsn1  SSN  SSN1 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xrsn2  SSN1 SSN2 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xrsn3  SSN2 SSN3 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xrsn4  SSN3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
-* pull-up of 20 to 60% of M_F's final current over the corners, so the
+* pull-up of 21 to 60% of M_F's final current over the corners, so the
 * injector lets go below the working point and never holds on
 xmsp   X    ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * holds the injector off while EN is low
@@ -131,7 +131,8 @@ xmsd   X    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 xmip   SUG  X    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin   SUG  X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* lifts D to the release point within about 1 us at ss_cold
+* three times the first injector's width, for a wake-up of 3.5 us at ss_cold
+* The release on M_F's current, not this width, keeps D below its working point.
 xmsu   D    SUG  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * ------------------------------------------------------------------------------

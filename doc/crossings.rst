@@ -91,8 +91,10 @@ are nominal unless the table gives a corner.
      - Fast nfets under slow pfets, the opposite skew.
 
 The supply end of each case with a corner of the passives, and of the skewed
-cases, was chosen by running the case at both ends. The end kept had the
-slower wake-up and the smaller headroom at node D. At 2.0 V the power-down
+cases, was chosen by running the case at both ends, on the circuit before the
+start-up and degeneration changes of design failures 1.6 and 1.9. That
+comparison was not run again. The end kept had the slower wake-up and the
+smaller headroom at node D. At 2.0 V the power-down
 current, the drift and the READY error were higher in some cases, by less
 than 0.1 nA, 0.02 and 0.01 percentage points, all far inside their limits.
 

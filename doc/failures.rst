@@ -293,3 +293,17 @@ the drift, startup and regulation benches, on the schematic.
 The larger degeneration lowers the current that M_F can draw with D at the
 rail below what the ZTC devices sink with the string top at its limit. The
 crossing runs then meet every binding limit at all 11 cases.
+
+1.10 Sweep points on a transient operating point
+================================================
+
+After the start-up change of 1.6 the core bench gave a drift of 7.16% at
+ff_rhigh, where the drift bench gave 4.19%. Two points of the temperature
+sweep (20 and 35 C) had not converged within ngspice's default iterations
+and fell back to a transient operating point. Their branch current still
+carried charging current, while D and T lay on the smooth curve. The
+regulation bench met the same fallback at ss_rlow, and printed 0.38% where
+0.20% is the settled figure. The temperature sweeps of the core and drift
+benches now run with itl2 = 200, and the regulation bench with itl1 = 500
+and itl2 = 200. The core bench then gives 4.22% at ff_rhigh, and signoff no
+longer reports a transient fallback in any bench.

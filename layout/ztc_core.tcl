@@ -76,6 +76,13 @@ for {set k 1} {$k <= $low_count} {incr k} {
 # Rows from the top. A row's diffusion strips connect on its side (down or up),
 # its gates on the other. Every cascode unit sits under its mirror unit, so
 # the net between them is one straight wire.
+#
+# The string and bank units alternate about the input and D load, so both
+# four-unit branches share the row's centroid and its gradients cancel.
+# A dummy at each end gives every unit the same neighbours. xmpr stands apart
+# because it is narrower and only sets READY's threshold, whose 10% margin
+# is far wider than the row's gradient. The ZTC pair sits between dummies for
+# the same reason, and the string array carries a dummy segment at each end.
 
 set mirror {dmirror xmpc xmpt1 xmpb1 xmpt2 xmpb2 xmpi xmpd xmpb3 xmpt3 xmpb4 xmpt4 dmirror | xmpr}
 set cascode {dcasc xmcc xmct1 xmcb1 xmct2 xmcb2 xmci xmcd xmcb3 xmct3 xmcb4 xmct4 dcasc | xmcr}

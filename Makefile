@@ -18,7 +18,7 @@ CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,
 # The command benches run python3 from PATH, which must find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff layout layout-picture crossings clean
+.PHONY: all typical test pytest signoff layout layout-picture crossings model-map clean
 
 all: typical
 
@@ -72,6 +72,13 @@ crossings: $(VENV)/installed layout
 	@mkdir -p build
 	signoff sim -j 4 $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
 	  --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+
+# the model's drift over every degree, supply and pin voltage, outside CI
+model-map: $(VENV)/installed layout
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-map
+	$(PYTHON) model/map.py build/model-map/spec/model/tt doc/model_drift_map.png \
+	  | tee build/model-map/summary.txt
 
 clean:
 	rm -rf build

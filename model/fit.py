@@ -168,6 +168,8 @@ def fit_supply(vdd, ibank, vdd_nominal):
     """Relative IBANK change per volt of supply, by a straight line through the sweep."""
     vdd, ibank = np.asarray(vdd, dtype=float), np.asarray(ibank, dtype=float)
     require_points(vdd, 2, "the supply sweep")
+    order = np.argsort(vdd)
+    vdd, ibank = vdd[order], ibank[order]
     if not vdd.min() <= vdd_nominal <= vdd.max():
         raise FitError("the supply sweep does not span the nominal supply")
     nominal = np.interp(vdd_nominal, vdd, ibank)
@@ -232,23 +234,28 @@ def fit_bank_pin(pins, i_out, pin_reference, compliance):
 # ------------------------------------------------------------------------------
 
 def settle_time(time, current, start):
-    """Time after START at which CURRENT last leaves 1% of its final value."""
+    """Time after START at which CURRENT last leaves 1% of its final value.
+
+    The final value is the mean of the record's last tenth after START, which
+    must hold within a tenth of the band, so that a record cut off while
+    still moving fails instead of settling on its own last sample.
+    """
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     require_points(time, 3, "the wake-up record")
     if np.any(np.diff(time) <= 0):
         raise FitError("the wake-up record's time does not rise")
     if not time[0] <= start < time[-1]:
         raise FitError("the enable edge lies outside the wake-up record")
-    final = current[-1]
+    tail = current[time >= time[-1] - 0.1 * (time[-1] - start)]
+    final = tail.mean()
     if final <= 0:
         raise FitError("no current at the end of the wake-up record")
+    if np.ptp(tail) > 0.1 * SETTLE * final:
+        raise FitError("the current has not settled by the end of the wake-up record")
     outside = np.nonzero((time >= start) & (np.abs(current - final) > SETTLE * final))[0]
     if outside.size == 0:
         return 0.0
-    last = outside[-1]
-    if last + 1 >= time.size:
-        raise FitError("the current has not settled by the end of the wake-up record")
-    return float(time[last + 1] - start)
+    return float(time[outside[-1] + 1] - start)
 
 
 def fit_wake(time, current, start):
@@ -282,6 +289,9 @@ def fit_ready_lag(time, ready, start, vdd, threshold):
     require_points(time, 3, "the READY record")
     if not 0 < threshold < 1:
         raise FitError("the READY threshold is not a fraction")
+    before = ready[time <= start]
+    if before.size == 0 or before[-1] > vdd / 2:
+        raise FitError("READY does not rise after the enable edge, it is already high there")
     after = np.nonzero((time > start) & (ready > vdd / 2))[0]
     if after.size == 0:
         raise FitError("READY does not rise after the enable edge")

@@ -134,8 +134,6 @@ def test_supply_coefficient_comes_back(coefficient):
         "vdd_nominal": VDD, "vdd_coefficient": pytest.approx(coefficient, rel=1e-6)}
 
 
-@pytest.mark.xfail(strict=True, reason="np.interp needs a rising supply axis, so a falling "
-                                       "sweep takes the 2.0 V current as the nominal one")
 def test_supply_coefficient_of_a_falling_sweep():
     vdd = np.linspace(2.0, 1.6, 9)
     ibank = 9.6e-6 * (1 + 0.01 * (vdd - VDD))
@@ -322,8 +320,6 @@ def test_wake_record_faults_fail():
         fit.fit_wake(time[:2], current[:2], 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="settle_time judges the record against its own last "
-                                       "sample, so its not-settled check can never fire")
 def test_unsettled_wake_fails():
     # cut at three time constants, 80% of the final current
     time, current = wake_record(end=EDGE + 3 * WAKE)
@@ -395,9 +391,6 @@ def test_ready_lag_faults_fail():
         fit.fit_ready_lag(time, ready, EDGE, VDD, 1.2)
 
 
-@pytest.mark.xfail(strict=True, reason="fit_ready_lag takes the first high sample after the "
-                                       "edge without READY being low there, so a READY that "
-                                       "falls instead gives a lag of one time step")
 def test_falling_ready_fails():
     time, ready = lag_record()
     with pytest.raises(fit.FitError, match="READY does not rise"):

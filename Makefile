@@ -18,7 +18,7 @@ CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,
 # The command benches run python3 from PATH, which must find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff layout layout-picture crossings clean
+.PHONY: all typical test pytest signoff layout layout-picture crossings plots clean
 
 all: typical
 
@@ -72,6 +72,15 @@ crossings: $(VENV)/installed layout
 	@mkdir -p build
 	signoff sim -j 4 $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
 	  --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+# redraws the typical curves in doc/ from the records of the last
+# `make signoff` (signoff run signoff/ztcbias.toml), outside CI
+plots: $(VENV)/installed
+	$(PYTHON) doc/plots.py build/signoff/ztcbias/spec doc
 
 clean:
 	rm -rf build

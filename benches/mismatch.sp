@@ -49,6 +49,18 @@ if (mean < 1e-6) | (mean > 100e-6)
 end
 
 echo "pair_pct = $&pair_pct"
+
+* the settled currents as a one-row table for the plots, written from a new
+* plot whose scale is the start of the averaging window
+set measured = $curplot
+setplot new
+let settle_from = 13u
+let sink0 = {$measured}.sink0
+let sink3 = {$measured}.sink3
+setscale settle_from
+set wr_singlescale
+set wr_vecnames
+wrdata settled.txt sink0 sink3
 .endc
 
 .end

@@ -38,6 +38,8 @@ vout3  NOUT3  NPIN   0
 
 .control
 save vout0#branch vout1#branch vout2#branch vout3#branch
+set wr_singlescale
+set wr_vecnames
 
 * running extremes per output
 * kept as vectors made before the first sweep, so they live in the constants
@@ -54,6 +56,13 @@ foreach supply 1.6 1.7 1.8 1.9 2.0
   alter vdd dc = $supply
   alter ven dc = $supply
   dc vpin 0.5 $supply 0.05
+
+  * the sweep as a table for the plots, one file per supply (pin_sweep_1.6.txt ...)
+  let iout0 = -vout0#branch
+  let iout1 = -vout1#branch
+  let iout2 = -vout2#branch
+  let iout3 = -vout3#branch
+  wrdata pin_sweep_{$supply}.txt iout0 iout1 iout2 iout3
 
   * a short sweep means the run stopped, and a missing 0.9 V point breaks the reference
   let points = length(vout0#branch)

@@ -18,7 +18,7 @@ CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,
 # The command benches run python3 from PATH, which must find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff layout layout-picture crossings model-map clean
+.PHONY: all typical test pytest signoff layout layout-picture crossings model-map plots clean
 
 all: typical
 
@@ -77,8 +77,17 @@ crossings: $(VENV)/installed layout
 model-map: $(VENV)/installed layout
 	@mkdir -p build
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-map
-	$(PYTHON) model/map.py build/model-map/spec/model/tt doc/model_drift_map.png \
-	  | tee build/model-map/summary.txt
+	@status=0; $(PYTHON) model/map.py build/model-map/spec/model/tt doc/model_drift_map.png \
+	  > build/model-map/summary.txt || status=$$?; cat build/model-map/summary.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+# redraws the typical curves in doc/ from the records of the last
+# `make signoff` (signoff run signoff/ztcbias.toml), outside CI
+plots: $(VENV)/installed
+	$(PYTHON) doc/plots.py build/signoff/ztcbias/spec doc
 
 clean:
 	rm -rf build

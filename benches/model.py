@@ -139,6 +139,10 @@ def core_wake_deck(settings, netlist_path):
     enable = f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {{vdd}})"
     return header(settings, netlist_path, "ztc_core alone, wake-up into the bank") + f"""
 {core_fixture(enable)}
+* The trapezoidal rule rings from sample to sample on the current read
+* through vbank, by 0.4%, so the wake-up is integrated by Gear's method.
+.options method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -198,6 +202,9 @@ ithr   VDD    CMP    {threshold_in}
 xbank  VDD 0 ENB NGATE NCASC IOUT0 IOUT1 IOUT2 IOUT3 out_bank
 xready VDD 0 ENI ENB CMP NGATE NCASC READY ready_det
 {outputs}
+
+* Gear's method, as in the core's wake-up
+.options method=gear
 
 * READY's load
 xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,21 +2,11 @@
 # ------------------------------------------------------------------------------
 # plots.py  Typical curves of the datasheet, drawn from a signoff run's records
 # ------------------------------------------------------------------------------
-#
-# Usage: plots.py [SPEC [OUT]] [--only NAME,NAME] [--run TEXT]
-#
-# SPEC is the spec folder of a run (default build/signoff/ztcbias/spec), which
-# holds BENCH/CORNER/ for every bench and corner run; OUT is the folder the
-# PNGs go to (default doc). Every record a plot needs is read before any PNG
-# is written, so a missing, empty or garbled record stops the script with a
-# message and exit code 1 and leaves OUT as it was.
-#
-# Each plot is a reader (SPEC -> data) and a drawer (data -> figure), listed
-# in PLOTS. Each figure carries a footer naming the run, the records and SPEC.
 
 import argparse
 import sys
 import textwrap
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -38,6 +28,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 DEFAULT_SPEC = Path("build/signoff/ztcbias/spec")
 DEFAULT_OUT  = Path("doc")
 DEFAULT_RUN  = "signoff run signoff/ztcbias.toml"
+LIMITS       = ROOT / "signoff" / "ztcbias.limits.toml"
 
 CORNERS  = ("tt", "ss_cold", "ff_hot", "ff_rhigh", "ss_rlow")
 OUTPUTS  = 4
@@ -89,33 +80,14 @@ def ascending(path, values, name, strict=True):
         raise BenchError(f"{path}: {name} does not rise from row to row")
 
 
-def conditions(folder):
-    """Supply (V) and temperature (C) of one run folder, from the header of its netlist.
-
-    signoff writes them as '.param vdd=' and '.temp' lines into header.spice
-    (command benches) or run.sp (deck benches). Either may be None when not
-    found: they only label the curves, the records themselves are checked.
-    """
-    found = {"vdd": None, "temp": None}
-    for name in ("header.spice", "run.sp"):
-        path = Path(folder) / name
-        if not path.is_file():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            tokens = line.replace("=", " ").lower().split()
-            if len(tokens) == 3 and tokens[:2] == [".param", "vdd"]:
-                key, value = "vdd", tokens[2]
-            elif len(tokens) == 2 and tokens[0] == ".temp":
-                key, value = "temp", tokens[1]
-            else:
-                continue
-            try:
-                if found[key] is None:
-                    found[key] = float(value)
-            except ValueError:
-                pass
-        break
-    return found
+def conditions(corner, limits=LIMITS):
+    """Supply (V) and temperature (C) of a corner of the specification's corner table."""
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    for entry in table.get("corner", []):
+        if entry.get("name") == corner:
+            return {"vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
+    raise BenchError(f"{limits} has no corner {corner}")
 
 
 def label(corner, found, temperature=True):
@@ -138,7 +110,7 @@ def read_drift(spec, corners=CORNERS):
         ascending(path, columns["temp-sweep"], "temp-sweep")
         data[corner] = {"temp": columns["temp-sweep"],
                         "iout": np.array([columns[f"iout{k}"] for k in range(OUTPUTS)]),
-                        "conditions": conditions(path.parent)}
+                        "conditions": conditions(corner)}
     return data
 
 
@@ -154,7 +126,7 @@ def read_wakeup(spec, corner="tt"):
         raise BenchError(f"{path}: {error}") from None
     return {"time": columns["time"], "en": columns["en"], "ready": columns["ready"],
             "iout": np.array([columns[f"iout{k}"] for k in range(OUTPUTS)]),
-            "rise": rise, "fall": fall, "corner": corner, "conditions": conditions(path.parent)}
+            "rise": rise, "fall": fall, "corner": corner, "conditions": conditions(corner)}
 
 
 def first_wakeup(time, en):
@@ -191,7 +163,7 @@ def read_regulation(spec, corner="tt", supplies=SUPPLIES):
         data[supply] = {"pin": columns["v-sweep"],
                         "iout": np.array([columns[f"iout{k}"] for k in range(OUTPUTS)])}
     data = {"corner": corner, "sweeps": data,
-            "conditions": conditions(Path(spec) / "regulation" / corner)}
+            "conditions": conditions(corner)}
     if NOMINAL_SUPPLY in data["sweeps"]:
         pin = data["sweeps"][NOMINAL_SUPPLY]["pin"]
         if not pin.min() <= NOMINAL_PIN <= pin.max():
@@ -261,8 +233,22 @@ def read_loop_gain(spec, corners=CORNERS):
         gain = loopgain.loop_gain(voltage["v_return"], voltage["v_forward"], current["i_probe"])
         if not np.all(np.isfinite(gain)) or np.any(gain == 0):
             raise BenchError(f"{folder}: the loop gain is zero or not finite")
-        data[corner] = {"freq": freq, "gain": gain, "conditions": conditions(folder)}
+        data[corner] = {"freq": freq, "gain": gain, "conditions": conditions(corner)}
     return data
+
+
+def read_model(spec, corner="tt"):
+    """Temperature (C) and IOUT0..3 (A) of the transistors and the model, from model/CORNER/compare.txt."""
+    path = Path(spec) / "model" / corner / "compare.txt"
+    names = (["temp"] + [f"macro{k}" for k in range(OUTPUTS)]
+             + [f"model{k}" for k in range(OUTPUTS)])
+    columns = read_columns(path, names)
+    ascending(path, columns["temp"], "temp")
+    macro = np.array([columns[f"macro{k}"] for k in range(OUTPUTS)])
+    if np.any(macro <= 0):
+        raise BenchError(f"{path}: the transistors sink no current")
+    return {"temp": columns["temp"], "macro": macro,
+            "model": np.array([columns[f"model{k}"] for k in range(OUTPUTS)]), "corner": corner}
 
 
 # ------------------------------------------------------------------------------
@@ -388,6 +374,24 @@ def draw_loop_gain(data):
     return fig
 
 
+def draw_model(data):
+    error = (data["model"] - data["macro"]) / data["macro"] * 100
+    fig, (top, bottom) = figure(2)
+    top.plot(data["temp"], data["macro"][0] * 1e6, color="black", label="transistors, extracted core")
+    top.plot(data["temp"], data["model"][0] * 1e6, color="tab:red", linestyle="--",
+             label="Verilog-A model")
+    top.set_ylabel("IOUT0 (µA)", fontsize=9)
+    top.set_title(f"Model against the transistors at {data['corner']}", fontsize=10)
+    top.legend(fontsize=8, frameon=False)
+    for k in range(OUTPUTS):
+        bottom.plot(data["temp"], error[k], label=f"IOUT{k}")
+    bottom.axhline(0, color="grey", linewidth=0.8)
+    bottom.set_ylabel("Error (%)", fontsize=9)
+    bottom.set_xlabel("Temperature (°C)", fontsize=9)
+    bottom.legend(fontsize=7, ncol=4, frameon=False)
+    return fig
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -411,7 +415,7 @@ PLOTS = [
          read_mismatch, draw_mismatch),
     Plot("loop_gain", f"stability/{corner_list(CORNERS)}/{{voltage,current}}.txt",
          read_loop_gain, draw_loop_gain),
-    # the model's two plots are added here
+    Plot("model", "model/tt/compare.txt", read_model, draw_model),
 ]
 
 

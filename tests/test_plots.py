@@ -39,7 +39,6 @@ def drift_spec(spec, broken=None, case="drift_sweep_empty.txt"):
 # ------------------------------------------------------------------------------
 
 def test_drift_table_gives_its_columns(tmp_path):
-    place(tmp_path, "drift/ss_cold/header.spice", "plots_header.spice")
     data = plots.read_drift(drift_spec(tmp_path))
     assert list(data) == list(plots.CORNERS)
     curve = data["tt"]
@@ -49,7 +48,7 @@ def test_drift_table_gives_its_columns(tmp_path):
     assert np.allclose(curve["iout"][:, 1], [9.60e-6, 9.61e-6, 9.62e-6, 9.63e-6],
                        rtol=0, atol=1e-15)
     assert data["ss_cold"]["conditions"] == {"vdd": 1.6, "temp": -40.0}
-    assert data["tt"]["conditions"] == {"vdd": None, "temp": None}
+    assert data["ff_hot"]["conditions"] == {"vdd": 2.0, "temp": 125.0}
 
 
 @pytest.mark.parametrize("case, words", [
@@ -275,3 +274,34 @@ def test_main_fails_on_a_bad_record_and_writes_nothing(tmp_path, capsys):
 def test_main_fails_with_a_message(tmp_path, capsys, arguments, words):
     assert plots.main([str(tmp_path / "missing"), str(tmp_path / "out")] + arguments) == 1
     assert words in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Corners and model
+# ------------------------------------------------------------------------------
+
+def test_unknown_corner_fails():
+    with pytest.raises(plots.BenchError, match="no corner nokit_cold"):
+        plots.conditions("nokit_cold")
+
+
+def test_model_table_gives_both_curves(tmp_path):
+    place(tmp_path, "model/tt/compare.txt", "plots_compare.txt")
+    data = plots.read_model(tmp_path)
+    assert np.array_equal(data["temp"], [-40, 27, 125])
+    assert data["macro"][0][0] == pytest.approx(9.50e-6)
+    assert data["model"][0][0] == pytest.approx(9.55e-6)
+    assert data["model"][3][2] == pytest.approx(9.00e-6)
+
+
+@pytest.mark.parametrize("case, words", [
+    (None, "no table"),
+    ("drift_sweep_empty.txt", "empty table"),
+    ("drift_sweep_tt.txt", "no column"),
+])
+def test_broken_model_table_fails(tmp_path, case, words):
+    if case:
+        place(tmp_path, "model/tt/compare.txt", case)
+    with pytest.raises(plots.BenchError, match=words):
+        plots.read_model(tmp_path)
+

@@ -1,4 +1,0 @@
-* ss_cold
-.param MC_MM_SWITCH=0
-.temp -40
-.param vdd=1.6

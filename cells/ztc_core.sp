@@ -42,7 +42,7 @@ xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
 * Feedback device and compensation
 * ------------------------------------------------------------------------------
 * overdrive near 0.25 V with 0.19 V across the degeneration keeps D inside its window
-* The degeneration (about 75 kOhm) caps the input current, so the loop has no
+* The degeneration (about 80 kOhm) caps the input current, so the loop has no
 * second state with the string top at the rail. At 60 kOhm that state was
 * reached at 1.5 V with slow devices and low resistors.
 * four series segments each, as drawn

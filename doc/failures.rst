@@ -70,7 +70,7 @@ large. Every buffer device is now 0.5 um long, and the macro draws 1.6 nA
 with EN low at ff_hot (powerdown bench).
 
 1.6 Wake-up overshoot of 60 to 100%
-============================
+===================================
 
 
 In the first on-phase of the wakeup bench every output peaked well above its
@@ -114,7 +114,7 @@ The release now follows M_F's current on the nfet side, which moves as soon
 as D does, so D stops below its working point and the loop closes from
 below. The project rows overshoot and overshoot_mismatch hold the figure at
 10% at every corner and in 30 mismatch samples.
-=======
+
 1.7 Drift vertex off centre
 ===========================
 

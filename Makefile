@@ -11,6 +11,9 @@ PYTHON     := $(VENV)/bin/python
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
+RECORDS    := build/signoff
+RUN        ?= make signoff
+
 CROSSINGS        := crossings/ztcbias.toml
 CROSSING_BENCHES := drift regulation wakeup powerdown startup
 CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,sf_cold,sf_hot,fs_cold,fs_hot
@@ -81,13 +84,18 @@ model-map: $(VENV)/installed layout
 	  > build/model-map/summary.txt || status=$$?; cat build/model-map/summary.txt; exit $$status
 
 # ------------------------------------------------------------------------------
-# Plots
+# Datasheet
 # ------------------------------------------------------------------------------
 
-# redraws the typical curves in doc/ from the records of the last
-# `make signoff` (signoff run signoff/ztcbias.toml), outside CI
+# redraws the typical curves, the table of figures and the model's parameters
+# in doc/ from the records of the last `make signoff`, outside CI
 plots: $(VENV)/installed
-	$(PYTHON) doc/plots.py build/signoff/ztcbias/spec doc
+	$(PYTHON) doc/plots.py $(RECORDS)/ztcbias/spec doc --run "$(RUN)"
+	$(PYTHON) doc/characteristics.py --run "$(RUN)" \
+	  signoff/ztcbias.toml=$(RECORDS)/ztcbias/spec/values.csv \
+	  signoff/ztc_core.toml=$(RECORDS)/ztc_core/spec/values.csv \
+	  --out doc/characteristics.rst \
+	  --card $(RECORDS)/ztcbias/spec/model/tt/ztcbias_fit.model --parameters doc/model_parameters.rst
 
 clean:
 	rm -rf build

@@ -226,7 +226,7 @@ pull-down, so it must be driven at all times. Its load is one inverter input
 of the enable buffer (pfet 1.0/0.5 um, nfet 0.5/0.5 um). Verification drives
 it through 1 kOhm with 2 ns edges, and slower edges were not simulated.
 
-The figures of section 6 were verified under these conditions, at the
+The figures of section 6 were simulated under these conditions, at the
 corners listed there.
 
 ================================
@@ -368,3 +368,416 @@ the taps, counts or string length moves that sensitivity (design failure
 The four outputs are copies of one reference branch, so they track each
 other over temperature and process. The specification limits their
 mismatch sigma to 1% at typical.
+
+============================
+6 Electrical characteristics
+============================
+
+The figures below come from ``signoff run --release`` on signoff/ztcbias.toml
+and signoff/ztc_core.toml at this revision (section 9.5). Every row of the
+macro runs on the extracted netlist of the drawn core, with the enable
+buffer, the bank and the ready detector as schematics with estimated wire
+loads. The rows whose source is the model come from the Verilog-A model of
+section 8, fitted in the same run. Each row is held at the five corners
+listed below unless its limit names fewer, and the rows of a mismatch run
+are held in each of 30 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 20 20
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Reason
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.6
+     - -40
+     - high
+     - slowest wake-up
+   * - ff_hot
+     - ff
+     - 2.0
+     - 125
+     - low
+     - most leakage
+   * - ff_rhigh
+     - ff
+     - 1.6
+     - 125
+     - high
+     - lowest current
+   * - ss_rlow
+     - ss
+     - 2.0
+     - -40
+     - low
+     - highest current
+
+The table below gives each row with its limit, the least figure, the figure
+at tt, the worst figure and where the worst was found. Rows of the project
+follow those of the specification, and the core's own row (core_drift)
+comes last. Typical is left empty where a row is not run at tt alone, as in
+the sample rows of a mismatch run.
+
+.. include:: characteristics.rst
+
+Every binding row is met. The stretch row drift_stretch is missed, with
+4.20% at ff_rhigh against 3%, and gates nothing. Design failures 1.7 and 1.9
+give the attempts to centre the drift's vertex, and the crossing results
+(Crossing cases, section 1) show every binding limit met at the eleven
+crossings of the specification's ranges as well.
+
+The absolute current spans 7.43 uA at ff_rhigh to 12.69 uA at ss_rlow, which
+uses most of the specification's window of 7.0 to 13.0 uA. The sheet
+resistance of the string takes about three quarters of that spread (design
+failure 1.8), so a trim of the string, not provided here, would be the way to
+narrow it.
+
+=================
+7 Typical curves
+=================
+
+The curves below are drawn by doc/plots.py (``make plots``) from the records
+of the release run of section 6, and each names its records in a footer.
+
+The output current over temperature at the five corners shows the bowed
+shape of the ZTC cancellation and the spread between the resistor corners.
+
+.. figure:: iout_temperature.png
+   :width: 640px
+   :alt: Output current over temperature at the five corners
+
+The first wake-up at tt is shown below with EN and READY. The outputs come
+within 1% of final 2.65 us after EN, and READY rises at 8.04 us.
+
+.. figure:: wakeup.png
+   :width: 640px
+   :alt: Wake-up of the four outputs with EN and READY
+
+Output current over pin voltage at three supplies, at tt, is shown below.
+The right axis gives the change from the current at 1.8 V and 0.9 V.
+
+.. figure:: regulation.png
+   :width: 640px
+   :alt: Output current over pin voltage at 1.6, 1.8 and 2.0 V
+
+The 30 samples of the mismatch run at tt are shown below, as output 0
+against output 3 in % of their mean.
+
+.. figure:: mismatch.png
+   :width: 640px
+   :alt: Mismatch of output 0 against output 3 in 30 samples
+
+The core loop's gain and phase at the five corners, from Tian's method with
+the loop broken at the gate of M_F, are shown below with each phase margin.
+
+.. figure:: loop_gain.png
+   :width: 640px
+   :alt: Loop gain and phase of the core at the five corners
+
+The model of section 8 is shown below against the transistors at tt, with
+the error of each output.
+
+.. figure:: model.png
+   :width: 640px
+   :alt: Model against the transistors over temperature at tt
+
+The model's drift and current over supply and pin voltage, from
+``make model-map`` (section 8.5), are shown below.
+
+.. figure:: model_drift_map.png
+   :width: 640px
+   :alt: Model drift and current over supply and pin voltage
+
+The drawn core is shown in section 1.7.
+
+=================
+8 Verilog-A model
+=================
+
+model/ztcbias.va is a behavioural model of the whole macro, written in
+Verilog-A for OpenVAF and ngspice. It has the ports of section 2, in the same
+order. The core's current is written from the design's own relations (the
+ZTC pair on its two taps, the string and its temperature coefficients, and
+the loop's balance at D), not as a polynomial in temperature. The model
+holds one corner, the one at which it was fitted, and has no mismatch.
+
+8.1 Use
+=======
+
+The model is compiled by OpenVAF and loaded in ngspice as shown below. The
+fitted parameters travel in a ``.model`` card, which the model bench writes
+into its run folder as ztcbias_fit.model.
+
+::
+
+   openvaf model/ztcbias.va -o ztcbias.osdi
+
+   .include ztcbias_fit.model
+   N1 VDD VSS EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias_fit
+   .control
+   pre_osdi ztcbias.osdi
+   .endc
+
+8.2 Equations
+=============
+
+One ZTC unit in saturation is written in the EKV form, which covers M_HI in
+strong inversion and M_LO in weak inversion with one set of parameters.
+
+::
+
+   I(Vg, T) = 2 n beta(T) Ut^2 ln^2(1 + exp((Vg - Vth(T)) / (2 n Ut)))
+   beta(T)  = beta0 (T / Tnom)^(-m)
+   Vth(T)   = vth0 - vth_tc (T - Tnom)
+   Ut       = k T / q
+
+The string top sits at IBANK times R(T), and M_LO's gate at tap_ratio of
+the top. The loop rests where the pair sinks the D load's share of IBANK.
+
+::
+
+   R(T)  = string_r0 (1 + string_tc1 dT + string_tc2 dT^2),   dT = T - Tnom
+   high_count I(IBANK R, T) + low_count I(tap_ratio IBANK R, T) = load_share IBANK
+
+The balance is solved for IBANK by 60 bisections of ln IBANK between 10 nA
+and 1 mA. The interval starts above the loop's zero-current state, which
+plays the part of the start-up. Each output is then written as below, where
+w is the wake-up state.
+
+::
+
+   IOUT = w IBANK (1 + vdd_coefficient (VDD - vdd_nominal))
+            bank_ratio (1 + bank_tc dT)
+            (1 + pin_conductance (Vpin - pin_reference)) tanh(Vpin / knee_voltage)
+
+EN is read against VDD/2 through a tanh of width enable_width. The wake-up
+state w follows EN through two equal poles of wake_tau each, written with
+``ddt`` on two inner nodes, and EN low discharges both with off_tau. A third
+state, the replica lag, follows w with ready_tau. READY is driven to VDD
+through ready_resistance once the lag passes ready_threshold, smoothed by a
+tanh of width ready_width, and to VSS while EN is low. The supply current is
+supply_off plus w times supply_on. OpenVAF's discrete-time functions (cross,
+timer, transition, absdelay) are not used, since they compile and are wrong.
+
+8.3 Fit
+=======
+
+model/fit.py takes the parameters from simulations of each block alone at
+the run's corner, made by the model bench (benches/model.py) through the
+sign-off's netlist, so the core is its extracted layout. The fit never sees
+the whole-macro sweep that the model is compared with. The block simulations
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block
+     - Simulation
+     - Parameters
+   * - Core, with the enable buffer, into the whole bank with its pins at 0.9 V
+     - .dc of temperature from -40 to 125 C in 5 C steps, with M_HI's and
+       M_LO's drain currents, the string top and the tap
+     - vth0, vth_tc, beta0, mobility_exponent and slope_factor by least
+       squares on the log of both devices' currents. string_r0, string_tc1
+       and string_tc2 by a parabola through the top over IBANK. tap_ratio,
+       load_share, and the counts of M_HI and M_LO from the netlist
+   * - Core, as above
+     - .dc of VDD from 1.6 to 2.0 V at the corner's temperature
+     - vdd_coefficient, a straight line
+   * - Core, as above
+     - .tran of an EN edge, by Gear's method
+     - wake_tau from the 1% settling time of IBANK (6.64 time constants
+       of two equal poles), supply_on and supply_off from the supply current
+   * - Bank, fed with the core's IBANK and ICASC at the corner's temperature
+     - .dc of temperature with the pins at 0.9 V, and .dc of one pin from 0
+       to VDD
+     - bank_ratio and bank_tc, a straight line in temperature.
+       pin_conductance, a straight line from 0.5 V to VDD, and knee_voltage,
+       the tanh that divides the sweep below 0.5 V by that line
+   * - Ready detector, fed by the bank and with the core's ITHR
+     - .dc of the bank's input current from 0.5 to 1.2 times IBANK, and .tran
+       of a step of all three currents with EN
+     - ready_threshold, the current at which READY rises over IBANK.
+       ready_tau, the first-order lag that reaches ready_threshold at
+       READY's measured delay
+
+The parameters of the release run at tt are listed below. Those set by
+default are not fitted.
+
+.. include:: model_parameters.rst
+
+The fit of the core law is checked against the core's own IBANK before the
+model is compiled, and the bench prints the largest difference as
+core_fit_pct (0.032% in the release run). pytest tests of fit.py give known
+parameters back from synthetic records, and fail on missing, empty or
+garbled simulation output.
+
+8.4 Agreement with the transistors
+==================================
+
+The model bench compiles the module into its run folder, then sweeps the
+model and the whole macro from -40 to 125 C in 5 C steps at tt, with the
+outputs loaded as in section 3. The agreement is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt
+     - Model
+     - Transistors
+     - Limit
+   * - Largest output current error from -40 to 125 C
+     - 0.035%
+     - reference
+     - 1%
+   * - Drift, -40 to 125 C
+     - 2.137%
+     - 2.097%
+     - 6%
+   * - Lowest output current
+     - 9.453 uA
+     - 9.457 uA
+     - 7.0 uA
+   * - Highest output current
+     - 9.660 uA
+     - 9.659 uA
+     - 13.0 uA
+   * - Wake-up to 1% of final
+     - 2.21 us
+     - 2.65 us
+     - none at tt
+   * - EN to READY
+     - 8.05 us
+     - 8.04 us
+     - 15 us
+
+The wake-up of the model is 0.44 us short, because the core was fitted
+into the bank alone, while in the macro NGATE also charges the ready
+detector's lag. The model does not follow the transistors in the cases
+listed below.
+
+- It holds one corner. A model of another corner needs the model bench run
+  at that corner.
+- Its supply and pin terms do not change with temperature, so its drift is
+  the same at every supply and pin voltage (section 8.5).
+- Its wake-up has two equal poles, which match the 1% settling time but not
+  the shape of the real start-up, and its READY lag is a first-order lag of
+  the current, not of the replica's gate voltage.
+- It has no power-up behaviour with EN high during a supply ramp, no READY
+  hysteresis and no mismatch between outputs.
+
+8.5 Model map
+=============
+
+``make model-map`` runs the model bench at tt, then sweeps the fitted model
+over every degree from -40 to 125 C, VDD from 1.6 to 2.0 V in 0.05 V steps
+and the pin voltage from 0.5 V to VDD in 0.05 V steps, which is too long
+for CI on the transistors. The run at this revision gave the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Result
+   * - Supply and pin pairs, each over 166 temperatures
+     - 243
+   * - Drift, -40 to 125 C
+     - 2.138% at every pair, to four digits
+   * - Output current
+     - 9.448 to 9.672 uA
+   * - Pairs outside the specification's drift or current limits
+     - none
+
+==============
+9 Verification
+==============
+
+9.1 Sign-off
+============
+
+Every figure of section 6 comes from the machine's ``signoff`` command, which
+runs the project's testbenches at the corners of section 6, holds each
+figure to its limit and requires zero DRC errors and an LVS match of the
+drawn core. Only a run whose last line reads SIGNOFF PASS is signed off. CI
+runs ``.ci/run``, which runs the pytest tests and then ``signoff run`` on
+both configurations.
+
+9.2 Mismatch
+============
+
+The mismatch rows use 30 samples at tt with fixed seeds. They hold the
+output-to-output sigma, READY's promise, the loop's phase margin, the
+start-up, the wake-up, its overshoot and the delay to READY in every sample.
+
+9.3 Crossings
+=============
+
+The shortest bench of each block was run at eleven crossings of the
+specification's ranges, outside CI (``make crossings``): slow and cold at
+both supply ends, fast and hot at 1.6 V, each resistor corner against the
+opposite transistor corner at both temperature ends, and the skewed sf and
+fs corners at both ends. Every binding limit is met there. The crossing
+results (Crossing cases, section 1) give the cases and figures.
+
+9.4 Planted faults
+==================
+
+Three faults, each a slip that a designer could make, are planted in a copy
+of the project by the sign-off and must each turn a passing row into a
+failing one. Their patches state in their first lines that they are
+deliberate test bugs. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Fault
+     - Slip
+     - Row that catches it
+   * - bank_cascode_diode_short
+     - the bank's cascode-bias diode drawn at L = 1 um instead of 10 um
+     - regulation (8.96% at ss_cold against 1.5%)
+   * - string_unit_on_d
+     - one string cascode unit drawn to D instead of the string top in the
+       core's layout, so that the model's fit of the core moves the model's
+       current
+     - model_iout_high (27.7 uA against 13 uA in the release run's faulted copy)
+   * - layout_wrong_branch
+     - one string cascode unit drawn to IBANK in the core's layout
+     - LVS of the core
+
+Each was caught in the release run.
+
+9.5 Release runs
+================
+
+``signoff run --release`` was run once on each configuration at this
+revision. The last lines are given below.
+
+::
+
+   SIGNOFF PASS ztc_core: 6 passed; not applicable: lef, rebuilt, goals
+   SIGNOFF PASS ztcbias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+9.6 Open items
+==============
+
+signoff/pending holds one row, drift_stretch. The stretch limit of 3% on the
+drift is missed, with a best figure of 4.20% at ff_rhigh, and the row gates
+nothing. The enable buffer, the bank and the ready detector are not drawn,
+since the specification asks for the core's layout only, and they are
+simulated as schematics with estimated wire loads. No trim is provided.

@@ -307,3 +307,36 @@ regulation bench met the same fallback at ss_rlow, and printed 0.38% where
 benches now run with itl2 = 200, and the regulation bench with itl1 = 500
 and itl2 = 200. The core bench then gives 4.22% at ff_rhigh, and signoff no
 longer reports a transient fallback in any bench.
+
+1.11 Threshold current read with the wrong sign
+===============================================
+
+The first run of the model bench stopped because READY never rose in the
+ready detector's threshold sweep. The core's ITHR current had been read as
+minus the branch current of the source that holds the ITHR pin, which
+sources current into that pin, so the ready detector was fed a current that
+pulled its comparison node down from the start. ITHR is now read with the
+branch current's own sign, and the bench fails when IBANK, ICASC or ITHR is
+not positive.
+
+1.12 Trapezoidal ringing in the core's wake-up
+==============================================
+
+The core's wake-up current, read through the zero-volt source between IBANK
+and the bank, alternated by 0.4% from one time step to the next for as long
+as the run lasted, so its last sample stood 0.2% above the settled current.
+The fitted wake-up time constant then came from a wrong final value. The
+core's and the ready detector's wake-up runs of the model bench now use
+Gear's method, under which the same current settles to the operating
+point's 9.656 uA within 10 ns steps.
+
+1.13 Records that the fit accepted
+==================================
+
+The fit tests found three records that model/fit.py accepted without error:
+a wake-up cut off before it settled (the settling was judged against the
+record's own last sample), a READY already high at the enable edge (which
+gave a lag of one time step), and a supply sweep run from 2.0 down to
+1.6 V (whose nominal current came from the wrong end). The settling is now
+judged against the mean of the record's last tenth, which must hold within
+0.1%, READY must be low at the edge, and the supply sweep is sorted first.

@@ -18,7 +18,7 @@ electrical wake_first, wake, lag;
 // ------------------------------------------------------------------------------
 
 // ZTC device, one unit of M_HI and M_LO
-parameter real tnom              = 27.0     from (-273.15:inf);  // C
+parameter real tnom              = 27.0     from (-273.15:inf);  // C, reference temperature
 parameter real vth0              = 0.64;                         // V at tnom
 parameter real vth_tc            = 0.7e-3;                       // V/K, threshold fall
 parameter real beta0             = 50e-6    from (0:inf);        // A/V^2 at tnom
@@ -27,34 +27,34 @@ parameter real slope_factor      = 2.0      from (0:inf);        // weak-to-stro
 
 // string and loop
 parameter real string_r0         = 114e3    from (0:inf);        // Ohm, string top over IBANK
-parameter real string_tc1        = 0.5e-3;                       // 1/K
-parameter real string_tc2        = 1.2e-6;                       // 1/K^2
+parameter real string_tc1        = 0.5e-3;                       // 1/K, linear temperature coefficient
+parameter real string_tc2        = 1.2e-6;                       // 1/K^2, square temperature coefficient
 parameter real tap_ratio         = 0.5      from (0:1);          // M_LO gate over string top
 parameter real high_count        = 1        from [1:inf);        // M_HI units
 parameter real low_count         = 1        from [1:inf);        // M_LO units
 parameter real load_share        = 0.25     from (0:inf);        // D load current over IBANK
 
 // supply
-parameter real vdd_nominal       = 1.8      from (0:inf);        // V
+parameter real vdd_nominal       = 1.8      from (0:inf);        // V, supply of the fit
 parameter real vdd_coefficient   = 0.0;                          // 1/V, IBANK change per volt
 
 // output bank
 parameter real bank_ratio        = 1.0      from (0:inf);        // IOUT over IBANK at the reference pin voltage
-parameter real bank_tc           = 0.0;                          // 1/K
-parameter real pin_reference     = 0.9;                          // V
+parameter real bank_tc           = 0.0;                          // 1/K, temperature coefficient of bank_ratio
+parameter real pin_reference     = 0.9;                          // V, pin voltage of bank_ratio
 parameter real pin_conductance   = 0.0;                          // 1/V, relative output conductance
 parameter real knee_voltage      = 0.1      from (0:inf);        // V, compliance knee
 
 // wake-up, READY and supply current
 parameter real wake_tau          = 0.3e-6   from (0:inf);        // s, each of two equal poles
-parameter real off_tau           = 20e-9    from (0:inf);        // s
+parameter real off_tau           = 20e-9    from (0:inf);        // s, discharge with EN low
 parameter real ready_threshold   = 0.9      from (0:1);          // fraction of final current
 parameter real ready_tau         = 3e-6     from (0:inf);        // s, replica gate lag
 parameter real ready_resistance  = 10e3     from (0:inf);        // Ohm, READY driver
 parameter real enable_width      = 0.05     from (0:inf);        // V, EN threshold smoothing
 parameter real ready_width       = 0.01     from (0:inf);        // fraction, READY threshold smoothing
-parameter real supply_on         = 32e-6    from [0:inf);        // A
-parameter real supply_off        = 1e-9     from [0:inf);        // A
+parameter real supply_on         = 32e-6    from [0:inf);        // A, supply current added once awake
+parameter real supply_off        = 1e-9     from [0:inf);        // A, supply current with EN low
 
 // ------------------------------------------------------------------------------
 // ZTC device and loop balance

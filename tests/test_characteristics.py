@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# test_characteristics.py  Datasheet table of figures
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import characteristics  # noqa: E402
+
+CEILING = {"name": "drift", "figure": "drift.drift_pct", "max": 6.0}
+FLOOR   = {"name": "stability", "figure": "stability.phase_margin_deg", "min": 45.0}
+WINDOW  = {"name": "startup", "figure": "startup.iout_ua", "min": 7.0, "max": 13.0}
+
+
+# ------------------------------------------------------------------------------
+# Worst figure
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figures", [
+    [("tt", 2.1), ("ff_rhigh", 4.2), ("ss_cold", 2.6)],
+    [("ss_cold", 2.6), ("ff_rhigh", 4.2), ("tt", 2.1)],
+])
+def test_worst_of_a_ceiling_is_the_highest(figures):
+    result = characteristics.summary(CEILING, figures)
+    assert (result["worst"], result["where"]) == (4.2, "ff_rhigh")
+    assert (result["least"], result["typical"], result["met"]) == (2.1, 2.1, True)
+
+
+@pytest.mark.parametrize("figures", [
+    [("tt", 80.0), ("ss_cold", 77.4)],
+    [("ss_cold", 77.4), ("tt", 80.0)],
+])
+def test_worst_of_a_floor_is_the_lowest(figures):
+    result = characteristics.summary(FLOOR, figures)
+    assert (result["worst"], result["where"]) == (77.4, "ss_cold")
+
+
+@pytest.mark.parametrize("figures", [
+    [("ff_rhigh", 7.43), ("ss_rlow", 12.69)],
+    [("ss_rlow", 12.69), ("ff_rhigh", 7.43)],
+])
+def test_worst_of_a_window_is_nearest_its_bound(figures):
+    # 7.43 is 6.1% above 7, 12.69 is 2.4% below 13
+    result = characteristics.summary(WINDOW, figures)
+    assert (result["worst"], result["where"]) == (12.69, "ss_rlow")
+
+
+def test_missed_row_is_not_met():
+    result = characteristics.summary(CEILING, [("tt", 2.0), ("ff_rhigh", 6.5)])
+    assert not result["met"]
+    assert characteristics.status({**CEILING, "stretch": True}, result) == "missed (stretch)"
+    assert characteristics.status(CEILING, result) == "missed"
+
+
+def test_sample_rows_have_no_typical():
+    result = characteristics.summary(CEILING, [("tt sample 1", 0.1), ("tt sample 2", 0.2)])
+    assert result["typical"] is None
+    result = characteristics.summary(CEILING, [("tt, sigma of 30 samples", 0.43)])
+    assert result["typical"] == 0.43
+
+
+# ------------------------------------------------------------------------------
+# Broken records
+# ------------------------------------------------------------------------------
+
+def test_row_without_figure_fails():
+    with pytest.raises(characteristics.TableError, match="has no figure"):
+        characteristics.summary(CEILING, [])
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(characteristics.TableError, match="no records"):
+        characteristics.records(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "lacks the columns"),
+    ("row,where,value,unit,netlist\n", "holds no figure"),
+    ("row,where,value,unit,netlist\ndrift,tt,two,%,configured\n", "has no number"),
+    ("name,corner\ndrift,tt\n", "lacks the columns"),
+])
+def test_garbled_records_fail(tmp_path, text, words):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(characteristics.TableError, match=words):
+        characteristics.records(path)
+
+
+def test_rows_follow_the_include():
+    names = [row["name"] for row in characteristics.rows("signoff/ztcbias.toml")]
+    assert names[0] == "drift"
+    assert "model" in names and "model_iout_high" in names
+    assert names.index("model") < names.index("ready_delay")
+
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+
+SOURCE = ROOT / "model" / "ztcbias.va"
+
+
+def test_parameters_take_the_card_and_the_defaults(tmp_path):
+    card = tmp_path / "card.model"
+    card.write_text(".model ztcbias_fit ztcbias\n+ vth0=0.5\n+ string_r0=120000\n")
+    text = characteristics.parameter_table(SOURCE, card, "a run")
+    assert "   * - vth0\n     - 0.5\n     - fit\n" in text
+    assert "   * - string_r0\n     - 120000\n     - fit\n" in text
+    assert "   * - tnom\n     - 27.0\n     - default\n" in text
+
+
+@pytest.mark.parametrize("text, words", [
+    (".model ztcbias_fit ztcbias\n+ nokit_gain=2\n", "lacks: nokit_gain"),
+    (".model ztcbias_fit ztcbias\n+ vth0 0.5\n", "unread line"),
+    (".model ztcbias_fit ztcbias\n+ vth0=half\n", "has no number"),
+    (".model ztcbias_fit ztcbias\n", "carries no parameter"),
+])
+def test_broken_card_fails(tmp_path, text, words):
+    card = tmp_path / "card.model"
+    card.write_text(text)
+    with pytest.raises(characteristics.TableError, match=words):
+        characteristics.parameter_table(SOURCE, card, "a run")
+
+
+def test_missing_card_fails(tmp_path):
+    with pytest.raises(characteristics.TableError, match="no model card"):
+        characteristics.parameter_table(SOURCE, tmp_path / "card.model", "a run")

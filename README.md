@@ -49,11 +49,12 @@ while the supply ramps.
 ## 3 Results
 
 The table below gives the worst figure of each row over the five corners of
-the specification, from `make signoff` (which runs `signoff run` on
-signoff/ztcbias.toml and signoff/ztc_core.toml) at this revision. Every row
-runs on the extracted netlist of the drawn core with the other three blocks
-as schematic, with kit junction areas and estimated wire loads. Mismatch rows
-use 30 fixed-seed samples at tt.
+the specification, from `signoff run --release` on signoff/ztcbias.toml and
+signoff/ztc_core.toml at this revision. Every row runs on the extracted
+netlist of the drawn core with the other three blocks as schematic, with kit
+junction areas and estimated wire loads. Mismatch rows use 30 fixed-seed
+samples at tt. The datasheet, doc/datasheet.rst, gives every row with its
+least, typical and worst figure, the typical curves and the model.
 
 | Row                  | Limit           | Worst figure   | Corner        |
 |----------------------|-----------------|----------------|---------------|
@@ -74,7 +75,7 @@ use 30 fixed-seed samples at tt.
 | stability_mismatch   | ≥ 45 deg        | 79.6 deg       | tt, sample 23 |
 | startup              | 7.0 to 13.0 uA  | 7.43 uA        | ff_rhigh      |
 | startup_mismatch     | 7.0 to 13.0 uA  | 9.23 uA        | tt, sample 29 |
-| model                | ≤ 1 %           | not built      |               |
+| model                | ≤ 1 %           | 0.035 %        | tt            |
 | core_drift (core)    | ≤ 6 %           | 4.22 %         | ff_rhigh      |
 
 The project adds rows of its own, also met at every corner and in every
@@ -82,7 +83,9 @@ mismatch sample. The delay from EN to READY is held under 15 us (worst
 9.81 us at ss_cold, 9.58 us in the mismatch run), the wake-up time under
 5 us in every mismatch sample (worst 2.78 us), and the wake-up's overshoot
 (the largest excess of any output over its final value) under 10% (worst
-0.006% at ss_rlow, 0.003% in the mismatch run).
+0.006% at ss_rlow, 0.003% in the mismatch run). The Verilog-A model's own
+drift and current at tt are held to the specification's drift and current
+limits (2.14% and 9.45 to 9.66 uA).
 
 The drift bench also prints the temperature of the current's extreme
 (vertex_c), 27 C at tt, -17 C at ff_rhigh and 72 C at ss_rlow. Design
@@ -94,12 +97,12 @@ two corners for 8%.
 
 The drawn core occupies 97.3 um by 103.9 um (10,103 um² from the LVS check).
 Its configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
-core_drift, and ends with SIGNOFF PASS. The macro's configuration ends with
-SIGNOFF OPEN, because the items of signoff/pending are not built yet (the
-Verilog-A model, its planted fault and the datasheet) and the stretch row is
-missed. Two planted faults are caught. A cascode-bias diode drawn short in
-the output bank fails regulation, and a string cascode wired to the bank in
-the core's layout fails LVS.
+core_drift. Both configurations end with SIGNOFF PASS under `--release`.
+signoff/pending holds only the stretch row, which is missed and gates
+nothing. Three planted faults are caught. A cascode-bias diode drawn short in
+the output bank fails regulation, a string cascode drawn to D in the core's
+layout moves the model's fitted current above 13 uA, and a string cascode
+wired to the bank in the core's layout fails LVS.
 
 The shortest bench of each block was also run at 11 crossings of the
 specification's ranges (`make crossings`, outside CI). Every binding limit
@@ -107,7 +110,7 @@ is met there. doc/crossings.rst gives the cases and figures.
 
 ## 4 Use
 
-The project needs ngspice, Magic, make, Python 3 and the `signoff` command,
+The project needs ngspice, Magic, OpenVAF, make, Python 3 and the `signoff` command,
 with the sky130 PDK under PDK_ROOT. `signoff` is the project's sign-off, and
 only a run whose last line reads SIGNOFF PASS is signed off. make installs
 the Python packages of requirements.txt into build/venv on first use.
@@ -121,6 +124,8 @@ The commands below run the macro and its tests from the project's root.
 | `make layout`        | draws the core with Magic into build/layout/ztc_core.gds               |
 | `make layout-picture`| renders the drawn core to doc/ztc_core_layout.png                      |
 | `make crossings`     | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
+| `make plots`         | redraws the datasheet's curves, its table of figures and the model's parameters from the records of the last `make signoff` |
+| `make model-map`     | fits the model at tt and sweeps it over every degree, supply and pin voltage, outside CI, into doc/model_drift_map.png |
 
 CI runs `.ci/run`, which checks for the tools and calls `make test`.
 
@@ -132,8 +137,9 @@ The project's folders are listed below.
 |------------|-----------------------------------------------------------------|
 | cells/     | the four blocks and the top cell                                |
 | layout/    | Magic script of the core and the script of its picture          |
-| benches/   | ngspice decks and Python measurement scripts                    |
+| benches/   | ngspice decks and Python measurement scripts, the model bench   |
+| model/     | Verilog-A model, its fit to block simulations and its map       |
 | tests/     | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/   | sign-off configurations, locked limits and the pending list     |
 | crossings/ | configuration of the crossing runs, outside CI                  |
-| doc/       | design review table, design failure notes, crossing results and the layout picture |
+| doc/       | datasheet with its plots and generators, design review table, design failure notes, crossing results |

@@ -327,8 +327,8 @@ and the bank, alternated by 0.4% from one time step to the next for as long
 as the run lasted, so its last sample stood 0.2% above the settled current.
 The fitted wake-up time constant then came from a wrong final value. The
 core's and the ready detector's wake-up runs of the model bench now use
-Gear's method, under which the same current settles to the operating
-point's 9.656 uA within 10 ns steps.
+Gear's method, under which the same current settles to 9.656 uA, the
+operating point's figure.
 
 1.13 Records that the fit accepted
 ==================================

@@ -217,7 +217,7 @@ EN must be held low while VDD ramps, until VDD is inside 1.6 to 2.0 V. READY
 compares two currents that come from the same core, and neither is defined
 while the supply ramps, so READY has no meaning then. With EN low every block
 is held in its power-down state, and the rising edge of EN starts the wake-up
-of section 4 from that state, which is the sequence that is verified. The
+of section 4 from that state, which is the sequence that the testbenches run. The
 core does start on its own when EN is tied to a slowly ramping supply (the
 startup row, a 50 us ramp from zero), but READY is not specified in that case.
 

@@ -188,8 +188,7 @@ wrdata bank.txt {currents}
 """
 
 
-def ready_deck(settings, netlist_path, ibank, icasc, ithr, vdd, enable, bank_in, cascode_in,
-               threshold_in, control):
+def ready_deck(settings, netlist_path, enable, bank_in, cascode_in, threshold_in, control):
     outputs = "\n".join(f"vout{k}  IOUT{k}  0      {PIN}" for k in range(OUTPUTS))
     return header(settings, netlist_path, "ready_det alone, fed by the bank") + f"""
 vdd    VDD    0      {{vdd}}
@@ -221,16 +220,16 @@ set wr_vecnames
 """
 
 
-def ready_threshold_deck(settings, netlist_path, ibank, icasc, ithr, vdd):
+def ready_threshold_deck(settings, netlist_path, ibank, icasc, ithr):
     control = f"""save v(ready)
 dc iin {0.5 * ibank:.6e} {1.2 * ibank:.6e} {0.002 * ibank:.6e}
 let ready = v(ready)
 wrdata threshold.txt ready"""
-    return ready_deck(settings, netlist_path, ibank, icasc, ithr, vdd, "{vdd}",
-                      f"{ibank:.6e}", f"{icasc:.6e}", f"{ithr:.6e}", control)
+    return ready_deck(settings, netlist_path, "{vdd}", f"{ibank:.6e}", f"{icasc:.6e}",
+                      f"{ithr:.6e}", control)
 
 
-def ready_lag_deck(settings, netlist_path, ibank, icasc, ithr, vdd):
+def ready_lag_deck(settings, netlist_path, ibank, icasc, ithr):
     def step(value):
         return f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-9} {value:.6e})"
 
@@ -238,8 +237,7 @@ def ready_lag_deck(settings, netlist_path, ibank, icasc, ithr, vdd):
 tran 10n {READY_END} 0 20n
 let ready = v(ready)
 wrdata lag.txt ready"""
-    return ready_deck(settings, netlist_path, ibank, icasc, ithr, vdd,
-                      f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {{vdd}})",
+    return ready_deck(settings, netlist_path, f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {{vdd}})",
                       step(ibank), step(icasc), step(ithr), control)
 
 
@@ -272,52 +270,51 @@ wrdata macro.txt {currents}
 """
 
 
-def model_deck(settings):
-    lets = "\n".join(f"let iout{k} = -vout{k}#branch" for k in range(OUTPUTS))
-    currents = " ".join(f"iout{k}" for k in range(OUTPUTS))
-    surroundings = spice.surroundings("{vdd}").replace(
-        "xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias",
-        f"ndut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 {fit.MODEL_NAME}")
-    wake = surroundings.replace(
-        "ven    ENDRV  0      {vdd}",
-        f"ven    ENDRV  0      pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {{vdd}})")
-    return f"""ztcbias Verilog-A model over temperature and at wake-up
+def replaced(text, old, new):
+    """TEXT with OLD replaced, failing where OLD is missing, so no deck keeps the macro silently."""
+    if old not in text:
+        raise spice.BenchError(f"the bench surroundings lack the line: {old}")
+    return text.replace(old, new)
+
+
+def model_run(settings, title, circuit, control):
+    return f"""{title}
 .include {settings['SIGNOFF_HEADER']}
 .include {CARD}
 
-{surroundings}
+{circuit}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 pre_osdi {OSDI}
-save vout0#branch vout1#branch vout2#branch vout3#branch
-dc temp {SWEEP}
-{lets}
-wrdata model.txt {currents}
-.endc
-
-.end
-""", f"""ztcbias Verilog-A model at wake-up
-.include {settings['SIGNOFF_HEADER']}
-.include {CARD}
-
-{wake}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-pre_osdi {OSDI}
-save v(en) v(ready) vout0#branch vout1#branch vout2#branch vout3#branch
-tran 10n {READY_END} 0 20n
-let en = v(en)
-let ready = v(ready)
-{lets}
-wrdata model_wake.txt en ready {currents}
+{control}
 .endc
 
 .end
 """
+
+
+def model_deck(settings):
+    """The model's temperature sweep and its wake-up, in the macro's surroundings."""
+    lets = "\n".join(f"let iout{k} = -vout{k}#branch" for k in range(OUTPUTS))
+    currents = " ".join(f"iout{k}" for k in range(OUTPUTS))
+    surroundings = replaced(spice.surroundings("{vdd}"),
+                            "xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias",
+                            f"ndut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 {fit.MODEL_NAME}")
+    wake = replaced(surroundings, "ven    ENDRV  0      {vdd}",
+                    f"ven    ENDRV  0      pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {{vdd}})")
+    sweep = model_run(settings, "ztcbias Verilog-A model over temperature", surroundings, f"""save vout0#branch vout1#branch vout2#branch vout3#branch
+dc temp {SWEEP}
+{lets}
+wrdata model.txt {currents}""")
+    wake_up = model_run(settings, "ztcbias Verilog-A model at wake-up", wake, f"""save v(en) v(ready) vout0#branch vout1#branch vout2#branch vout3#branch
+tran 10n {READY_END} 0 20n
+let en = v(en)
+let ready = v(ready)
+{lets}
+wrdata model_wake.txt en ready {currents}""")
+    return sweep, wake_up
 
 
 def compile_model(folder):
@@ -390,11 +387,11 @@ def main():
 
     # ready detector alone, fed by the bank
     spice.run(folder, "ready_threshold",
-              ready_threshold_deck(settings, netlist_path.name, ibank, icasc, ithr, vdd))
+              ready_threshold_deck(settings, netlist_path.name, ibank, icasc, ithr))
     threshold = fit.load(folder / "threshold.txt", ["i-sweep", "ready"])
     params.update(fit.fit_ready_threshold(threshold["i-sweep"], threshold["ready"], ibank, vdd))
     spice.run(folder, "ready_lag",
-              ready_lag_deck(settings, netlist_path.name, ibank, icasc, ithr, vdd))
+              ready_lag_deck(settings, netlist_path.name, ibank, icasc, ithr))
     lag = fit.load(folder / "lag.txt", ["time", "ready"])
     params.update(fit.fit_ready_lag(lag["time"], lag["ready"], ENABLE_AT, vdd,
                                     params["ready_threshold"]))

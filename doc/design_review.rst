@@ -162,7 +162,8 @@ failure notes give every attempt behind rows 10 to 12 and 14.
        resistors the loop latched at 19 to 22 uA with D above its window,
        the state of the first design failure with the string at the rail.
      - serious
-     - M_F's degeneration raised from 60 to 75 kOhm, ZTC units kept at
-       L = 16 um. No second state down to 1.5 V at those cases.
-     - make crossings (doc/crossings.rst), outside CI; drift and startup at
-       every corner
+     - M_F's degeneration raised from 60 to 75 kOhm by the sheet formula
+       (about 80 kOhm in the kit's model), ZTC units kept at L = 16 um. No
+       second state down to 1.5 V at those cases.
+     - make crossings (Crossing cases, section 1), outside CI; drift and
+       startup at every corner

@@ -420,7 +420,7 @@ PLOTS = [
 
 
 def footer_text(run, plot, spec):
-    records = f"records {plot.records} in {spec}"
+    records = f"drawn by doc/plots.py from records {plot.records} in {spec}"
     return f"{run}, {records}" if run else records
 
 

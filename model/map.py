@@ -125,7 +125,7 @@ def draw(drifts, rooms, picture, source):
         axes.set_xlabel("VDD (V)")
         axes.set_ylabel("pin voltage (V)")
     figure.suptitle("Verilog-A model over supply and pin voltage, tt", fontsize=11)
-    figure.text(0.01, 0.01, f"make model-map, model fitted in {source}", fontsize=6, color="0.4")
+    figure.text(0.01, 0.01, f"drawn by model/map.py (make model-map), model fitted in {source}", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(picture)
     plt.close(figure)

@@ -250,10 +250,10 @@ def test_main_draws_a_small_png_with_the_records_named(tmp_path, capsys):
     assert str(png) in capsys.readouterr().out
 
 
-def test_footer_names_run_records_and_spec():
+def test_footer_names_run_generator_records_and_spec():
     plot = next(plot for plot in plots.PLOTS if plot.name == "iout_temperature")
     text = plots.footer_text("signoff run signoff/ztcbias.toml", plot, Path("spec"))
-    assert text == ("signoff run signoff/ztcbias.toml, records "
+    assert text == ("signoff run signoff/ztcbias.toml, drawn by doc/plots.py from records "
                     "drift/{tt,ss_cold,ff_hot,ff_rhigh,ss_rlow}/sweep.txt in spec")
 
 

@@ -53,7 +53,7 @@ the specification, from `signoff run --release` on signoff/ztcbias.toml and
 signoff/ztc_core.toml at this revision. Every row runs on the extracted
 netlist of the drawn core with the other three blocks as schematic, with kit
 junction areas and estimated wire loads. Mismatch rows use 30 fixed-seed
-samples at tt. The datasheet, doc/datasheet.rst, gives every row with its
+samples at tt. The datasheet gives every row with its
 least, typical and worst figure, the typical curves and the model.
 
 | Row                  | Limit           | Worst figure   | Corner        |
@@ -106,7 +106,8 @@ wired to the bank in the core's layout fails LVS.
 
 The shortest bench of each block was also run at 11 crossings of the
 specification's ranges (`make crossings`, outside CI). Every binding limit
-is met there. doc/crossings.rst gives the cases and figures.
+is met there. The crossing results (Crossing cases, section 1) give the cases
+and figures.
 
 ## 4 Use
 

@@ -21,7 +21,7 @@ CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,
 # The command benches run python3 from PATH, which must find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff layout layout-picture crossings model-map plots clean
+.PHONY: all typical test pytest signoff layout layout-picture crossings model-map contributions plots clean
 
 all: typical
 
@@ -83,11 +83,19 @@ model-map: $(VENV)/installed layout
 	@status=0; $(PYTHON) model/map.py build/model-map/spec/model/tt doc/model_drift_map.png \
 	  > build/model-map/summary.txt || status=$$?; cat build/model-map/summary.txt; exit $$status
 
+# mismatch sigma of the output current by device group at the two extreme
+# corners, outside CI, into doc/contributions.rst
+contributions: $(VENV)/installed layout
+	signoff sim -j 2 analysis/mismatch.toml contributions --corner ss_rlow,ff_rhigh \
+	  --samples 0 --out build/contributions
+	$(PYTHON) doc/contributions.py build/contributions/spec/values.csv \
+	  --run "make contributions" --out doc/contributions.rst
+
 # ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
 
-# redraws the typical curves, the table of figures and the model's parameters
+# redraws the typical curves, the tables of figures and the model's parameters
 # in doc/ from the records of the last `make signoff`, outside CI
 plots: $(VENV)/installed
 	$(PYTHON) doc/plots.py $(RECORDS)/ztcbias/spec doc --run "$(RUN)"
@@ -95,7 +103,8 @@ plots: $(VENV)/installed
 	  signoff/ztcbias.toml=$(RECORDS)/ztcbias/spec/values.csv \
 	  signoff/ztc_core.toml=$(RECORDS)/ztc_core/spec/values.csv \
 	  --out doc/characteristics.rst \
-	  --card $(RECORDS)/ztcbias/spec/model/tt/ztcbias_fit.model --parameters doc/model_parameters.rst
+	  --card $(RECORDS)/ztcbias/spec/model/tt/ztcbias_fit.model --parameters doc/model_parameters.rst \
+	  --corners wakeup_all,ready_fast --corners-out doc/corners.rst
 
 clean:
 	rm -rf build

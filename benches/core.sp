@@ -20,10 +20,10 @@ xmrc0  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812
 xmrc1  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmrc2  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmrc3  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmrs0  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrs1  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrs2  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrs3  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrs0  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmrs1  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmrs2  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmrs3  XREF  NGATE XSENSE 0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 vsense XSENSE 0      0
 
 * cascode bias diode
@@ -31,7 +31,7 @@ xmcb   NCASC NCASC 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3
 
 * replica sink unit of the ready detector
 xmrepc ITHR  NCASC XR 0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmreps XR    NGATE 0  0 sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmreps XR    NGATE 0  0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * The start-up's sense node makes some sweep points converge slowly. With
 * too few iterations ngspice falls back to a transient operating point, whose

@@ -103,6 +103,14 @@ def window_margins(vdd, v_d, v_gate, vth):
     return high, low
 
 
+def mirror_input_v(v_pin):
+    """Lowest voltage of the mirror input (M_F's drain) over the sweep."""
+    v_pin = np.asarray(v_pin, dtype=float)
+    if v_pin.size == 0:
+        raise spice.BenchError("no mirror input voltage in the sweep")
+    return float(v_pin.min())
+
+
 def string_resistance(segments, scale, body_sheet):
     """Whole string from (w, l) of every segment, lengths scaled by SCALE."""
     return sum(HEAD_SHEET / (w + 0.156) + body_sheet * (scale * l + 0.247) / w
@@ -214,13 +222,14 @@ set wr_singlescale
 set wr_vecnames
 
 * temperature sweep
-save {branches} v(xdut.xcore.d) v(xdut.xcore.{gate}) {vth}
+save {branches} v(xdut.xcore.d) v(xdut.xcore.pin) v(xdut.xcore.{gate}) {vth}
 dc temp -40 125 5
 {lets}
 let v_d = v(xdut.xcore.d)
+let v_pin = v(xdut.xcore.pin)
 let v_gate = v(xdut.xcore.{gate})
 let vth_hi = {vth}
-wrdata sweep.txt {currents} v_d v_gate vth_hi
+wrdata sweep.txt {currents} v_d v_pin v_gate vth_hi
 
 * string lengths +2% and -2% at 27 C
 alterparam string_scale = {1 + STRING_STEP}
@@ -286,6 +295,7 @@ def main():
         "s_string":        s_string,
         "d_margin_high_v": margin_high,
         "d_margin_low_v":  margin_low,
+        "mirror_input_v":  mirror_input_v(spice.column(sweep, "v_pin")),
     })
     return 0
 

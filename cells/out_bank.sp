@@ -4,11 +4,14 @@
 
 .subckt out_bank VDD VSS ENB NGATE NCASC IOUT0 IOUT1 IOUT2 IOUT3
 
-* Every branch is four copies of one sink unit (2.5 uA, 5.6/6.1, Vov near
-* 0.15 V, 34 um2 for matching) under four copies of one cascode unit (2.8/1,
-* W/L three times the sink's). The cascode unit is kept small so that NCASC
-* charges as fast as NGATE at wake-up. The core's IBANK and ICASC currents
-* enter at NGATE and NCASC, the diode nodes. VDD is not used in this block.
+* Every branch is four copies of one sink unit (2.5 uA, 7.9/8.6, Vov near
+* 0.15 V) under four copies of one cascode unit (2.8/1, W/L three times the
+* sink's). The sink unit has twice the 34 um2 that output-to-output matching
+* needs, because the error of the diode-to-output ratio is common to the
+* outputs and adds to the core's in the absolute current. The cascode unit
+* is kept small so that NCASC charges as fast as NGATE at wake-up. The
+* core's IBANK and ICASC currents enter at NGATE and NCASC, the diode nodes.
+* VDD is not used in this block.
 
 * ------------------------------------------------------------------------------
 * Reference branch
@@ -21,10 +24,10 @@ xmrc2 NGATE NCASC XREF VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812
 xmrc3 NGATE NCASC XREF VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * diode
-xmrs0 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrs1 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrs2 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xmrs3 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmrs0 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmrs1 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmrs2 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmrs3 XREF  NGATE VSS  VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -43,40 +46,40 @@ xmc00 IOUT0 NCASC X0 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 p
 xmc01 IOUT0 NCASC X0 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc02 IOUT0 NCASC X0 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc03 IOUT0 NCASC X0 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xms00 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms01 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms02 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms03 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xms00 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms01 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms02 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms03 X0    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * output 1
 xmc10 IOUT1 NCASC X1 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc11 IOUT1 NCASC X1 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc12 IOUT1 NCASC X1 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc13 IOUT1 NCASC X1 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xms10 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms11 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms12 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms13 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xms10 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms11 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms12 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms13 X1    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * output 2
 xmc20 IOUT2 NCASC X2 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc21 IOUT2 NCASC X2 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc22 IOUT2 NCASC X2 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc23 IOUT2 NCASC X2 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xms20 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms21 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms22 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms23 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xms20 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms21 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms22 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms23 X2    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * output 3
 xmc30 IOUT3 NCASC X3 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc31 IOUT3 NCASC X3 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc32 IOUT3 NCASC X3 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmc33 IOUT3 NCASC X3 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xms30 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms31 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms32 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xms33 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xms30 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms31 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms32 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xms33 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -9,12 +9,12 @@
 * Replica gate lag
 * ------------------------------------------------------------------------------
 
-* 2.0 MOhm into 0.7 pF and the replica's gate, a time constant near 2 us at
-* tt. The lag charges through NGATE and starves the bank diode while it does,
-* so R is kept large and C small to hold that error under 1% within about
-* 1 us. READY rises about four time constants after EN, when the replica has
-* come within 10% of its final current.
-xrlag  NGATE RG  VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+* 0.45 MOhm into 0.7 pF and the replica's gate, a time constant near
+* 0.5 us at tt. READY rises about four time constants after EN, when the
+* replica has come within 10% of its final current, and the core settles
+* within 1% in 3.0 us at the slowest corner. The lag charges through NGATE
+* and starves the bank diode while it does, so C is kept small.
+xrlag  NGATE RG  VSS sky130_fd_pr__res_high_po w=0.35 l=480
 xclag  VSS   RG  VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=13 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * Every wake-up restarts the delay from zero.
@@ -26,7 +26,7 @@ xmrst  RG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1.0 ad=0.203 as=0.203 pd=1
 
 * one sink unit and one cascode unit of the bank
 xmrepc CMP NCASC XR  VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmreps XR  RG    VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=6.1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmreps XR  RG    VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * holds CMP high and READY low while EN is low
 xmpre  CMP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98

@@ -59,6 +59,9 @@ xrfb3  SFB2 SFB3 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xrfb4  SFB3 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 
 * dominant pole at D
+* Two units left 61 deg of margin at ss_cold and a wake-up overshoot of 6%
+* at ff_hot on the extracted core, since the source resistors lower the
+* mirror's gate pole.
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd2   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd3   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -66,48 +69,71 @@ xcd3   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32
 * ------------------------------------------------------------------------------
 * Cascoded pfet mirror
 * ------------------------------------------------------------------------------
-* main unit 2.5 uA, 24 um2 sets the gate pole near 2 MHz
+* Every unit is a pfet with its own source resistor. The unit runs in weak
+* inversion (gm/I near 20 /V), where the resistor's drop of about 0.1 V
+* divides its threshold mismatch by 1 + gm*R, near 3. The wide, short
+* device gives back that drop in Vsg, so the mirror input stays above
+* 0.45 V at ss_cold. Its gate area is that of the earlier 24/1 unit, so the
+* gate pole does not move.
+* The input unit is degenerated like the others, so that every ratio is a
+* count of one unit at every corner and temperature.
 * cascode unit short and wide to keep its overdrive low
+
 * input
-xmpi   PXI  PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmci   PIN  PCB  PXI VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpi   VDD  PSI  VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpi   PXI  PIN  PSI  VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmci   PIN  PCB  PXI  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias
-* a quarter of the unit's width gives the extra overdrive that the cascode needs
-xmpb   PCB  PCB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter of the unit's width gives the extra overdrive that the cascode
+* needs, and the unit's resistor lowers PCB with the units' sources
+xrcb   VDD  PSCB VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb   PCB  PCB  PSCB VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * D load, one unit
-xmpd   PXD  PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmcd   D    PCB  PXD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpd   VDD  PSD  VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpd   PXD  PIN  PSD  VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmcd   D    PCB  PXD  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * string, four units
-xmpt1  PXT1 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpt1  VDD  PST1 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpt1  PXT1 PIN  PST1 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmct1  T    PCB  PXT1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpt2  PXT2 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpt2  VDD  PST2 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpt2  PXT2 PIN  PST2 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmct2  T    PCB  PXT2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpt3  PXT3 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpt3  VDD  PST3 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpt3  PXT3 PIN  PST3 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmct3  T    PCB  PXT3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpt4  PXT4 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpt4  VDD  PST4 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpt4  PXT4 PIN  PST4 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmct4  T    PCB  PXT4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output bank, four units
-xmpb1  PXB1 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpb1  VDD  PSB1 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb1  PXB1 PIN  PSB1 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcb1  IBANK PCB PXB1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpb2  PXB2 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpb2  VDD  PSB2 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb2  PXB2 PIN  PSB2 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcb2  IBANK PCB PXB2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpb3  PXB3 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpb3  VDD  PSB3 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb3  PXB3 PIN  PSB3 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcb3  IBANK PCB PXB3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpb4  PXB4 PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpb4  VDD  PSB4 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb4  PXB4 PIN  PSB4 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcb4  IBANK PCB PXB4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bank cascode bias, one unit
-xmpc   PXC  PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmcc   ICASC PCB PXC VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpc   VDD  PSC  VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpc   PXC  PIN  PSC  VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmcc   ICASC PCB PXC  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ready threshold
-* 10% narrower than the unit and still in its bin, so 0.90 of a unit
-xmpr   PXR  PIN  VDD VDD sky130_fd_pr__pfet_01v8 w=21.6 l=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
-xmcr   ITHR PCB  PXR VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10% narrower than the unit, still in its bin, on a resistor 10% higher,
+* so 0.90 of a unit
+xrpr   VDD  PSR  VSS sky130_fd_pr__res_high_po_0p69 l=111.2
+xmpr   PXR  PIN  PSR  VDD sky130_fd_pr__pfet_01v8 w=64.8 l=0.35 ad=18.79 as=18.79 pd=130.18 ps=130.18
+xmcr   ITHR PCB  PXR  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -131,7 +157,7 @@ xmsd   X    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 xmip   SUG  X    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin   SUG  X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* three times the first injector's width, for a wake-up of 3.5 us at ss_cold
+* three times the first injector's width, which lifts D in about 0.3 us
 * The release on M_F's current, not this width, keeps D below its working point.
 xmsu   D    SUG  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 

@@ -72,6 +72,17 @@ Node D carries the loop's dominant pole, set by three nfet MOS capacitors of
 16 um by 20 um (about 7 pF). The mirror's units are cascoded. Their cascode
 gate is set by a pfet diode fed by a copy of M_F with its own degeneration.
 
+Each mirror unit, the input included, is a wide and short pfet (72/0.35)
+with its own res_high_po source resistor of about 48 kOhm. The unit runs in
+weak inversion, where a threshold error moves its current by gm/I, near
+20 /V. The resistor's drop of about 0.1 V divides that share by 1 + gm·R,
+near 3, and the unit's width and short channel give the same drop back in
+source-gate voltage, so the mirror input keeps its headroom. The absolute
+current rests on the ratios of the string's, the D load's and the bank's
+units, while a threshold error of the input unit moves every output unit
+alike and cancels. Section 6.1 gives the contributions to the current's
+sigma.
+
 1.3 Start-up
 ============
 
@@ -89,7 +100,10 @@ the loop runs. While EN is low, X is held low and the injector is off.
 ===============
 
 IBANK (four mirror units) enters the bank's reference branch, a diode of four
-sink units under four cascode units, and sets NGATE. ICASC (one mirror unit)
+sink units (7.9/8.6) under four cascode units, and sets NGATE. The sink unit
+is twice the area that output-to-output matching needs, because the error of
+the diode-to-output ratio is common to every output and adds to the core's
+in the absolute current. ICASC (one mirror unit)
 enters a long diode that sets the cascode gate NCASC just high enough to hold
 each sink's drain above its saturation voltage at every corner. Each output
 is four sink units under four cascode units, a 1:1 copy of the reference
@@ -102,8 +116,9 @@ NCASC to VSS while EN is low.
 ITHR is a mirror output of 0.90 of a unit. It sources current into the
 comparison node, from which a replica of one bank sink unit under one cascode
 unit sinks current. The replica's cascode gate is NCASC. Its sink gate RG
-reaches NGATE through a lag of about 2 MOhm of res_high_po into a 0.7 pF MOS
-capacitor and the replica's gate, with a time constant near 2 us at tt. Once
+reaches NGATE through a lag of about 0.45 MOhm of res_high_po into a 0.7 pF
+MOS capacitor and the replica's gate, with a time constant near 0.5 us at
+tt. Once
 the replica's current exceeds ITHR, the comparison node falls, and a
 six-transistor Schmitt inverter drives READY high.
 
@@ -127,27 +142,35 @@ ENI (EN buffered) to the other blocks.
 The core is drawn by a Magic script from the kit's device generators and is
 simulated from its extracted netlist. The bank, the ready detector and the
 enable buffer are not drawn yet, and are simulated as schematics with
-estimated wire loads. The drawn core occupies 97.3 um by 103.9 um
-(10,103 um² from the LVS check) and is shown below.
+estimated wire loads. The drawn core occupies 98.9 um by 219.5 um
+(21,690 um² from the LVS check) and is shown below.
 
 .. figure:: ztc_core_layout.png
    :width: 600px
    :alt: Layout of the drawn ZTC core
 
-   Drawn core, 97.3 um by 103.9 um.
+   Drawn core, 98.9 um by 219.5 um.
 
 The rows of the core, from the top, are listed below.
 
 - The pfet mirror units with a dummy at each end, the narrower ITHR unit set
-  apart, and the start-up and enable devices.
-- The cascode units, each under its mirror unit, with the cascode bias diode
-  and two of the D capacitors.
+  apart with its own resistor, the array of the units' source resistors
+  with a dummy segment at each end, the injector's sense device, the
+  inverter's nfet and the enable switches on X and D.
+- The cascode units in the mirror's order, with the cascode bias diode and
+  the two D capacitors.
 - The ZTC pair between dummies, with M_F and its copy.
 - The string with a dummy segment at each end, the three degeneration
-  resistors and the third D capacitor.
+  resistors, the injector, its pull-up and inverter pfet, and the mirror
+  input's enable switch.
 
 The string and bank units alternate about the mirror input and the D load,
-so both four-unit branches share one centroid.
+so both four-unit branches share one centroid, and their source resistors
+stand in the same order so that a gradient moves a unit and its resistor
+alike. The source resistors, 100 um long, set the height of the top row and
+take most of the area that the mismatch repair added (the core was
+10,103 um² with 24/1 units and no resistors). The space beside them is not
+used yet.
 
 =======
 2 Ports
@@ -255,12 +278,23 @@ The sequence that follows the rising edge of EN is listed below.
 
 The specification limits the wake-up, from EN to every output within 1% of
 its final value into the load of section 3, to 5 us at the slow corner,
-1.6 V and -40 C. The project also holds the wake-up to 5 us in every sample
-of a mismatch run at typical, the wake-up's overshoot to 10% of the final
-value at every corner, and the delay from EN to READY to 15 us. READY is
-held back by the lag for several of its time constants, so it is not the
-earliest point at which the outputs can be used. Section 6 gives the
-measured times.
+1.6 V and -40 C. The lowest current charges the core slowest, so the project
+holds the wake-up to 5 us at every corner and in every sample of a mismatch
+run at typical, the wake-up's overshoot to 10% of the final value at every
+corner, and the delay from EN to READY to 15 us. Two stretch rows of the
+project aim at 2 us for the wake-up and 5 us for READY at every corner.
+READY is held back by the lag for several of its time constants, so it is
+not the earliest point at which the outputs can be used.
+
+The wake-up and the delay to READY at each corner are listed below, from the
+release run of section 9.5.
+
+.. include:: corners.rst
+
+Most of the wake-up is spent before the outputs move. The injector lifts D
+in about 0.3 us, and M_F then discharges the mirror's gate from VDD to its
+working point, which takes about 1 us at ss_cold. The loop then settles with
+its dominant pole (design failure 1.15).
 
 The wakeup testbench also cuts a wake-up short with a 1 us pulse of EN, and
 re-enables the macro after 0.3 us with EN low. READY's promise below is
@@ -317,7 +351,8 @@ the fast corner, 2.0 V and 125 C. Section 6 gives the measured figure.
 Every current ratio in the macro is a count of one unit device, never a
 scaled W or L, because the kit's models are binned by size and a scaled copy
 in another bin drifts against its reference over temperature. ITHR alone is
-a pfet unit made 10% narrower (21.6 um), which stays inside the unit's bin.
+a pfet unit made 10% narrower (64.8 um) on a source resistor 10% longer,
+which stays inside the unit's bin.
 The units and their counts are listed below.
 
 .. list-table::
@@ -329,11 +364,11 @@ The units and their counts are listed below.
      - Design current
      - Count
    * - pfet mirror unit
-     - 24/1 under an 8/1 cascode
+     - 72/0.35 on a 0.69 by 100 um res_high_po, under an 8/1 cascode
      - 2.5 uA
      - M_F input 1, D load 1, string 4, IBANK 4, ICASC 1, ITHR 0.9
    * - nfet sink unit
-     - 5.6/6.1 under a 2.8/1 cascode
+     - 7.9/8.6 under a 2.8/1 cascode
      - 2.5 uA
      - bank reference 4, each output 4, READY replica 1
    * - ZTC unit

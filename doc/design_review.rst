@@ -167,3 +167,53 @@ failure notes give every attempt behind rows 10 to 12 and 14.
        second state down to 1.5 V at those cases.
      - make crossings (Crossing cases, section 1), outside CI; drift and
        startup at every corner
+
+=================================================
+3 Review of the finished specification and trim
+=================================================
+
+The finished macro was reviewed from its netlists and waveforms, with a
+30-sample mismatch run at the two extreme corners. The rows below are the
+findings that bear on the untrimmed macro. The findings on the trim DAC
+belong to the DAC's own work. The failure notes 1.14 and 1.15 give every
+attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The absolute current leaves 7 to 13 uA in a mismatch run: 12.17 to
+       13.14 uA at ss_rlow and 7.13 to 7.69 uA at ff_rhigh, with a sigma
+       of 1.7%. The pfet mirror units ran in weak inversion, so each
+       four-unit group carried about 1.2%.
+     - serious
+     - Every mirror unit is a 72/0.35 pfet on its own res_high_po source
+       resistor of 0.69 by 100 um, which divides its threshold's share by
+       about 3 while the mirror input stays above 0.45 V at ss_cold. The
+       bank's sink unit is doubled in area to 7.9/8.6. The contributions
+       are given by the datasheet (section 6.1).
+     - iout_low_mc at ff_rhigh and iout_high_mc at ss_rlow, 30 samples,
+       statistic 3sigma; make contributions, outside CI
+   * - 16
+     - The slowest wake-up is not at the slow corner: 3.61 us at ff_rhigh
+       against 3.50 us at ss_cold.
+     - minor
+     - Wake-up held at every corner. The replica's lag is cut to
+       0.45 MOhm, so READY rises sooner. A smaller C_D, which settled the
+       core sooner, overshot by 6% on the extracted core and was taken
+       back. The datasheet gives each corner (section 4.1).
+     - wakeup_all at every corner (project row); wakeup_fast and
+       ready_fast (stretch rows)
+   * - 17
+     - The code at which the mismatch rows hold the current was not stated.
+     - minor
+     - The rows hold the untrimmed current, where the specification judges
+       it. Once the trim DAC is built that is code 0, and the DAC's own
+       error at code 0 counts against the same rows.
+     - iout_low_mc and iout_high_mc

@@ -340,3 +340,149 @@ gave a lag of one time step), and a supply sweep run from 2.0 down to
 1.6 V (whose nominal current came from the wrong end). The settling is now
 judged against the mean of the record's last tenth, which must hold within
 0.1%, READY must be low at the edge, and the supply sweep is sorted first.
+
+1.14 Absolute current in a mismatch run
+=======================================
+
+A 30-sample mismatch run of the drift bench at ss_rlow and ff_rhigh
+(`signoff sim signoff/ztcbias.toml drift --corner ss_rlow,ff_rhigh
+--samples 30`, core extracted) gave iout_high_mc 13.42 uA against 13.0 and
+iout_low_mc 7.05 uA against 7.0, both as the mean and three sigma of the
+samples. The sigma of the highest current at ss_rlow was 1.7%, against an
+output-to-output sigma of 0.43%, so the spread was common to the outputs.
+
+The contributions were first found by mismatch on one device group at a
+time, with an operating point of the whole macro on the schematic at 72 C
+(ss_rlow's vertex) and the sign-off's seeds 1 to 30, run outside the
+project. The string's four mirror units gave 1.17%, the D load's unit 0.82%,
+the bank's four units 0.76%, the output bank 0.42%, the string's resistors
+0.13% and the ZTC pair 0.12%. The mirror's input unit gave nothing, because
+its threshold moves every output unit alike and the current rests on ratios
+of output units only. The pfet units ran in weak inversion (gm/I near
+21 /V at ss_cold), so their 1.2 mV of threshold sigma became 2.5% of
+current each. The table of the datasheet (section 6) comes from the
+project's own bench, benches/contributions.py.
+
+Every fix costs headroom at the mirror input, which sat at 0.463 V at
+ss_cold against its 0.45 V budget. The attempts are listed below, from the
+same operating point (sigma at ss_rlow, mirror input at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Change
+     - Sigma
+     - Mirror input
+     - Result
+   * - Baseline, 24/1 units
+     - 1.87 %
+     - 0.463 V
+     - iout_high_mc missed
+   * - Every unit on a res_high_po of 0.69 by 84 um (about 40 kOhm)
+     - 0.66 %
+     - 0.345 V
+     - M_F in triode at ss_cold (0.16 V of drain for 0.21 V of saturation)
+   * - The same with the input unit left without its resistor
+     - none
+     - none
+     - The loop rested with D at the supply. In weak inversion an output
+       unit then carries exp(-gm·R) of the input's current, about a
+       quarter, so the D load could not match the pair's current.
+   * - Units of 72/0.35 (the same gate area) on 0.69 by 100 um (kept)
+     - 0.60 %
+     - 0.461 V
+     - The wider, shorter unit gives back 85 mV of source-gate voltage,
+       which the resistor spends again. gm·R is near 2.
+
+Units of 48/0.5 and 72/0.25 gave 0.80% and 0.55% at the same headroom, and
+0.35 um wide resistors of half the length gave 0.65%. The mirror's gate pole
+falls with the resistors, and the phase margin at ss_cold fell from 78.9 to
+72.2 deg on the schematic (`signoff sim ... stability --schematic`).
+
+With the kept units the drift bench's own mismatch run on the extracted core
+gave iout_high_mc 12.957 uA, a margin of 0.3%. A sample set of 30 is a
+rough measure of sigma, so the operating point was repeated with seeds 31 to
+90. Over the 90 samples the sigma was 0.66%, against 0.56% for seeds 1 to
+30. Two further changes were judged on those 90 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 34
+
+   * - Change
+     - Sigma, 90 samples
+     - Result
+   * - Kept units, as above
+     - 0.66 %
+     - reference
+   * - Each source resistor folded into two segments of 50 um, to shorten
+       the top row
+     - 0.79 %
+     - rejected
+   * - The bank's sink unit doubled in area, from 5.6/6.1 to 7.9/8.6
+       (kept), with the READY replica to match
+     - 0.60 %
+     - iout_high_mc 12.92 uA on the extracted core
+
+Units of 96/0.35 on 110 um resistors, with the larger sink, gave 0.53%, at
+the cost of a mirror row a third taller again, and were not taken.
+
+1.15 Wake-up and READY delay
+============================
+
+After the mirror change the slowest wake-up on the schematic was 4.02 us at
+ff_rhigh and 3.75 us at ss_cold, with READY at 9.5 to 9.8 us
+(`signoff sim signoff/ztcbias.toml wakeup stability --schematic` at the
+five corners). The record at ss_cold shows three phases. The injector lifts
+D in 0.3 us, M_F then discharges the mirror gate from VDD to its working
+point in about 1 us, and the loop settles with a time constant of about
+0.65 us, set by its crossing near 0.25 to 0.5 MHz. The attempts on the
+settling are listed below, the first three on the schematic and the last
+two on the extracted core (`signoff sim` without `--schematic`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 14 28
+
+   * - Change
+     - Slowest settling
+     - Worst phase margin
+     - Result
+   * - C_D cut from three to two units
+     - 2.70 us at ff_rhigh, 2.61 us at ss_cold
+     - 64.4 deg at ss_cold
+     - wakeup_fast missed
+   * - An nfet (0.42/4 or 0.42/1) pulling the mirror gate down while the
+       injector runs
+     - 3.29 and 6.46 us
+     - none
+     - Overshoot of 54 to 93%, since the injector's release senses M_F's
+       current and not the mirror's
+   * - The injector's pull-up shortened from 12 to 8 or 6 um, so that it
+       lets go with D nearer its working point
+     - 2.18 us at ss_cold (8 um)
+     - none
+     - Overshoot of 3.4% at ff_hot with 8 um, and 10.7% with 6 um, where the
+       injector held on for 17 us
+   * - C_D of two units on the extracted core
+     - 2.71 us at ss_cold
+     - 61.3 deg at ss_cold
+     - Overshoot of 10.6% at ff_hot, over the project's 10%, with half of
+       the start-up devices drawn in the string row. With them back beside
+       the sense device the overshoot was 6.2%, so C_D returned to three
+       units
+   * - C_D of three units, start-up devices together (kept)
+     - 3.04 us at ss_cold
+     - 69.6 deg at ss_cold
+     - Overshoot of 1.3% at ff_hot, wakeup_fast missed
+
+The dead time is the mirror gate's discharge, which none of the attempts
+shortened without overshoot, so wakeup_fast stays listed with the kept
+design's figure. C_D cut to one unit was also simulated on the schematic,
+and its phase margin of 45.8 deg at ss_cold ruled it out.
+
+The replica's lag was cut from 2.0 to 0.45 MOhm (ready_det, xrlag), since
+the core now settles within 1% in 3.0 us at the slowest corner. READY then
+rises 2.7 to 4.5 us after EN at the five corners on the extracted core,
+with ready_error_pct between 0.09 and 0.38%, and ready_fast is met.

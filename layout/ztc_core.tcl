@@ -6,7 +6,7 @@
 # Devices
 # ------------------------------------------------------------------------------
 # Sizes in um, every device one finger. Left and right are the two diffusion
-# strips of a device.
+# strips of a device, top and bottom the two heads of a resistor.
 
 set low_tap      10
 set low_count    1
@@ -24,14 +24,14 @@ set devices {
              xcd1    nfet   16    20    VSS    D      VSS
              xcd2    nfet   16    20    VSS    D      VSS
              xcd3    nfet   16    20    VSS    D      VSS
-             xmpi    pfet   24    1     PXI    PIN    VDD
+             xmpi    pfet   72    0.35  PXI    PIN    PSI
              xmci    pfet   8     1     PXI    PCB    PIN
-             xmpb    pfet   2     3     PCB    PCB    VDD
-             xmpd    pfet   24    1     PXD    PIN    VDD
+             xmpb    pfet   2     3     PCB    PCB    PSCB
+             xmpd    pfet   72    0.35  PXD    PIN    PSD
              xmcd    pfet   8     1     PXD    PCB    D
-             xmpc    pfet   24    1     PXC    PIN    VDD
+             xmpc    pfet   72    0.35  PXC    PIN    PSC
              xmcc    pfet   8     1     PXC    PCB    ICASC
-             xmpr    pfet   21.6  1     PXR    PIN    VDD
+             xmpr    pfet   64.8  0.35  PXR    PIN    PSR
              xmcr    pfet   8     1     PXR    PCB    ITHR
              xmsn    nfet   1.2   4.5   X      D      SSN
              xmsp    pfet   0.42  12    X      ENB    VDD
@@ -41,28 +41,49 @@ set devices {
              xmsu    pfet   1.26  2     D      SUG    VDD
              xmepg   pfet   0.42  0.15  PIN    ENI    VDD
              xmend   nfet   0.42  0.15  D      ENB    VSS
-             xmpt1   pfet   24    1     PXT1   PIN    VDD
+             xmpt1   pfet   72    0.35  PXT1   PIN    PST1
              xmct1   pfet   8     1     PXT1   PCB    T
-             xmpt2   pfet   24    1     PXT2   PIN    VDD
+             xmpt2   pfet   72    0.35  PXT2   PIN    PST2
              xmct2   pfet   8     1     PXT2   PCB    T
-             xmpt3   pfet   24    1     PXT3   PIN    VDD
+             xmpt3   pfet   72    0.35  PXT3   PIN    PST3
              xmct3   pfet   8     1     PXT3   PCB    T
-             xmpt4   pfet   24    1     PXT4   PIN    VDD
+             xmpt4   pfet   72    0.35  PXT4   PIN    PST4
              xmct4   pfet   8     1     PXT4   PCB    T
-             xmpb1   pfet   24    1     PXB1   PIN    VDD
+             xmpb1   pfet   72    0.35  PXB1   PIN    PSB1
              xmcb1   pfet   8     1     PXB1   PCB    IBANK
-             xmpb2   pfet   24    1     PXB2   PIN    VDD
+             xmpb2   pfet   72    0.35  PXB2   PIN    PSB2
              xmcb2   pfet   8     1     PXB2   PCB    IBANK
-             xmpb3   pfet   24    1     PXB3   PIN    VDD
+             xmpb3   pfet   72    0.35  PXB3   PIN    PSB3
              xmcb3   pfet   8     1     PXB3   PCB    IBANK
-             xmpb4   pfet   24    1     PXB4   PIN    VDD
+             xmpb4   pfet   72    0.35  PXB4   PIN    PSB4
              xmcb4   pfet   8     1     PXB4   PCB    IBANK
-             dmirror pfet   24    1     VDD    VDD    VDD
+             dmirror pfet   72    0.35  VDD    VDD    VDD
              dcasc   pfet   8     1     VDD    VDD    VDD
              dztc    nfet   1.2   16    VSS    VSS    VSS
 }
 foreach {name model w l left gate right} $devices {
     set device($name) [list $model $w $l $left $gate $right]
+}
+
+# degeneration of the pfet mirror, one segment each
+#            name    model  w     l      top    bottom
+set resistors {
+             xrpi    0p69   0.69  100    VDD    PSI
+             xrpd    0p69   0.69  100    VDD    PSD
+             xrpc    0p69   0.69  100    VDD    PSC
+             xrcb    0p69   0.69  100    VDD    PSCB
+             xrpr    0p69   0.69  111.2  VDD    PSR
+             xrpt1   0p69   0.69  100    VDD    PST1
+             xrpt2   0p69   0.69  100    VDD    PST2
+             xrpt3   0p69   0.69  100    VDD    PST3
+             xrpt4   0p69   0.69  100    VDD    PST4
+             xrpb1   0p69   0.69  100    VDD    PSB1
+             xrpb2   0p69   0.69  100    VDD    PSB2
+             xrpb3   0p69   0.69  100    VDD    PSB3
+             xrpb4   0p69   0.69  100    VDD    PSB4
+}
+foreach {name model w l top bottom} $resistors {
+    set resistor($name) [list $model $w $l $top $bottom]
 }
 
 # low ZTC devices, gates on the chosen string tap
@@ -74,24 +95,39 @@ for {set k 1} {$k <= $low_count} {incr k} {
 # Floorplan
 # ------------------------------------------------------------------------------
 # Rows from the top. A row's diffusion strips connect on its side (down or up),
-# its gates on the other. Every cascode unit sits under its mirror unit, so
-# the net between them is one straight wire.
+# its gates on the other. The cascode row keeps the mirror's order, but its
+# 1 um units sit on a wider pitch than the 0.35 um mirror units, so the
+# columns do not line up and the nets between them take tracks in the
+# channel.
 #
 # The string and bank units alternate about the input and D load, so both
 # four-unit branches share the row's centroid and its gradients cancel.
-# A dummy at each end gives every unit the same neighbours. xmpr stands apart
-# because it is narrower and only sets READY's threshold, whose 10% margin
-# is far wider than the row's gradient. The ZTC pair sits between dummies for
-# the same reason, and the string array carries a dummy segment at each end.
+# A dummy at each end gives every unit the same neighbours, and the ZTC pair
+# sits between dummies for the same reason.
+#
+# The source resistors form one array in the order of their units, so a
+# gradient along the row moves a unit and its resistor alike and both
+# centroids hold. Like the string array, it carries a dummy segment at each
+# end. xrcb only biases the cascode gates and takes the spare place at the
+# right end.
+#
+# xmpr and its longer resistor xrpr stand apart because they only set READY's
+# threshold, whose 10% margin is far wider than the row's gradient.
+# The start-up devices stay together beside them. With the injector, its
+# pull-up and inverter moved to the string row, the wire on X and SUG
+# delayed the injector's release, and the extracted wake-up overshot by 5%
+# at ff_hot instead of 1.3%.
 
 set mirror {dmirror xmpc xmpt1 xmpb1 xmpt2 xmpb2 xmpi xmpd xmpb3 xmpt3 xmpb4 xmpt4 dmirror | xmpr}
+set degeneration {xrpc xrpt1 xrpb1 xrpt2 xrpb2 xrpi xrpd xrpb3 xrpt3 xrpb4 xrpt4 xrcb}
 set cascode {dcasc xmcc xmct1 xmcb1 xmct2 xmcb2 xmci xmcd xmcb3 xmct3 xmcb4 xmct4 dcasc | xmcr}
 set ztc {dztc xmhi}
 for {set k 1} {$k <= $low_count} {incr k} {lappend ztc xmlo$k}
 lappend ztc dztc
 
 set rows [list \
-    down [list [list group $mirror] xmsp xmip xmsu xmepg xmsn xmsd xmin xmend] \
+    down [list [list group $mirror] [list bank xrpr 0] [list bank $degeneration 1] \
+               xmsp xmip xmsu xmepg xmsn xmsd xmin xmend] \
     up   [list [list group $cascode] xmpb xcd1 xcd2] \
     down [list [list group $ztc] xmf xmfb] \
     up   [list string [list rf SF] [list rf SFB] [list rf SSN] xcd3]]
@@ -309,6 +345,10 @@ proc add_mos {var name cx side ring} {
     set pad [expr {$cy + [dict get $shape pad]}]
     if {$gate eq $bulk} {
         dict lappend item paint [list locali [expr {$cx - 0.085}] $pad [expr {$cx + 0.085}] $ring_gate]
+
+        # The contact's own m1 on a short gate is under the minimum area, so
+        # it gets the pad that a via would give it.
+        dict lappend item paint [list m1 [expr {$cx - 0.16}] [expr {$pad - 0.13}] [expr {$cx + 0.16}] [expr {$pad + 0.13}]]
     } else {
         dict lappend item terms [list $gate $cx $pad [opposite $side] x]
     }
@@ -402,6 +442,65 @@ proc res_item {model w l nets dummies side} {
     return $item
 }
 
+# Parallel resistor array, one device a segment in the given order. A run of
+# neighbours on one net is joined in m1 at that end and reached once.
+proc bank_item {names dummies side} {
+    lassign $::resistor([lindex $names 0]) model w l
+    foreach name $names {
+        if {[lrange $::resistor($name) 0 2] ne [list $model $w $l]} {
+            error "$name differs from the other segments of its array"
+        }
+    }
+    set count [llength $names]
+    set total [expr {$count + 2 * $dummies}]
+    set cell [res_cell $model $w $l $total]
+    set shape $::geometry($cell)
+    lassign [dict get $shape bounds] x0 y0 x1 y1
+    set cx [expr {-$x0}]
+    set cy [aligned [dict get $shape bounds] $side]
+    set item [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] \
+        instances [list [list $cell [lindex $names 0] $cx $cy]] paint {} terms {} labels {}]
+    foreach end {top bottom} {
+        lassign [dict get $shape head_$end] low high
+        set head($end) [list [expr {$cy + $low}] [expr {$cy + $high}]]
+        set ring($end) [expr {$cy + [dict get $shape ring_$end]}]
+    }
+    for {set j 0} {$j < $total} {incr j} {
+        set x($j) [expr {$cx + [dict get $shape first] + $j * [dict get $shape pitch]}]
+    }
+
+    # heads
+    foreach end {top bottom} column {3 4} {
+        lassign $head($end) low high
+        set y [expr {($low + $high) / 2}]
+        set direction [expr {$end eq "top" ? "up" : "down"}]
+        set nets [lmap name $names {lindex $::resistor($name) $column}]
+        set start 0
+        for {set k 1} {$k <= $count} {incr k} {
+            if {$k < $count && [lindex $nets $k] eq [lindex $nets $start]} continue
+            set first $x([expr {$start + $dummies}])
+            set last $x([expr {$k - 1 + $dummies}])
+            if {$last > $first} {dict lappend item paint [list m1 $first $low $last $high]}
+            set middle $x([expr {($start + $k - 1) / 2 + $dummies}])
+            dict lappend item terms [list [lindex $nets $start] $middle $y $direction y]
+            set start $k
+        }
+    }
+
+    # dummy segments tied to the ring at both ends
+    if {$dummies} {
+        foreach j [list 0 [expr {$total - 1}]] {
+            foreach end {top bottom} {
+                lassign $head($end) low high
+                dict lappend item paint [list locali [expr {$x($j) - 0.085}] $low [expr {$x($j) + 0.085}] $ring($end)]
+            }
+        }
+    }
+    set ring_x [expr {$cx + [dict get $shape ring_left]}]
+    dict lappend item terms [list VSS $ring_x $ring(top) up ring]
+    return $item
+}
+
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
@@ -423,6 +522,7 @@ foreach {side specs} $rows {
     foreach spec $specs {
         switch [lindex $spec 0] {
             group   {set item [mos_item [lindex $spec 1] $side]}
+            bank    {set item [bank_item [lindex $spec 1] [lindex $spec 2] $side]}
             string  {set item [res_item 1p41 1.41 $string_l $string_nets 1 $side]}
             rf      {
                 set net [lindex $spec 1]
@@ -475,6 +575,36 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     set lower [lsort -unique $lower]
     set upper [lsort -unique $upper]
     set shared [lmap net $lower {if {$net ni $upper} continue; set net}]
+
+    # A shared net that comes down near the stub of another from below takes
+    # the higher track, so that the two stubs never overlap.
+    set below {}
+    foreach high $channel_terms($channel) {
+        lassign $high net_high x_high row_high y_high direction_high
+        if {$direction_high ne "down" || $net_high ni $shared} continue
+        foreach low $channel_terms($channel) {
+            lassign $low net_low x_low row_low y_low direction_low
+            if {$direction_low eq "up" && $net_low in $shared && $net_low ne $net_high
+                && abs($x_high - $x_low) < 0.41} {
+                lappend below [list $net_high $net_low]
+            }
+        }
+    }
+    set order {}
+    while {[llength $shared]} {
+        set next ""
+        foreach net $shared {
+            set free 1
+            foreach pair $below {
+                if {[lindex $pair 0] eq $net && [lindex $pair 1] in $shared} {set free 0; break}
+            }
+            if {$free} {set next $net; break}
+        }
+        if {$next eq ""} {error "stubs of [join $shared {, }] cross in channel $channel"}
+        lappend order $next
+        set shared [lsearch -all -inline -not -exact $shared $next]
+    }
+    set shared $order
     set tracks($channel) [concat \
         [lmap net $lower {if {$net in $shared} continue; set net}] $shared \
         [lmap net $upper {if {$net in $shared} continue; set net}]]

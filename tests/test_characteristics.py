@@ -130,3 +130,30 @@ def test_broken_card_fails(tmp_path, text, words):
 def test_missing_card_fails(tmp_path):
     with pytest.raises(characteristics.TableError, match="no model card"):
         characteristics.parameter_table(SOURCE, tmp_path / "card.model", "a run")
+
+
+# ------------------------------------------------------------------------------
+# Figures by corner
+# ------------------------------------------------------------------------------
+
+WAKE = {"wakeup_all": [("tt", 2.1), ("ss_cold", 2.7), ("ff_rhigh", 2.6)],
+        "ready_fast": [("tt", 3.4), ("ss_cold", 4.4), ("ff_rhigh", 3.9)]}
+
+
+def test_corner_table_keeps_each_corner_with_its_figures():
+    text = characteristics.corner_table([("signoff/ztcbias.toml", WAKE)],
+                                        ["wakeup_all", "ready_fast"], "a run")
+    assert "   * - Corner\n     - wakeup_all (us)\n     - ready_fast (us)\n" in text
+    assert "   * - ss_cold\n     - 2.7\n     - 4.4\n" in text
+    assert "   * - ff_rhigh\n     - 2.6\n     - 3.9\n" in text
+    assert text.index("* - tt") < text.index("* - ss_cold") < text.index("* - ff_rhigh")
+
+
+def test_corner_table_fails_on_a_missing_corner_or_row():
+    lacking = {**WAKE, "ready_fast": WAKE["ready_fast"][:2]}
+    with pytest.raises(characteristics.TableError, match="no figure at ff_rhigh"):
+        characteristics.corner_table([("signoff/ztcbias.toml", lacking)],
+                                     ["wakeup_all", "ready_fast"], "a run")
+    with pytest.raises(characteristics.TableError, match="no row absent_row"):
+        characteristics.corner_table([("signoff/ztcbias.toml", WAKE)],
+                                     ["wakeup_all", "absent_row"], "a run")

@@ -131,6 +131,13 @@ def test_window_margins():
     assert low == pytest.approx(0.3)
 
 
+def test_mirror_input_is_the_lowest_point():
+    assert drift.mirror_input_v([0.52, 0.46, 0.49]) == pytest.approx(0.46)
+    assert drift.mirror_input_v([0.46, 0.52]) == pytest.approx(0.46)
+    with pytest.raises(spice.BenchError):
+        drift.mirror_input_v([])
+
+
 def test_window_margins_keep_their_sign():
     high, low = drift.window_margins(1.6, [1.35, 0.6], [1.1, 1.2], [0.5, 0.5])
     assert high == pytest.approx(-0.05)

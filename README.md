@@ -127,6 +127,7 @@ The commands below run the macro and its tests from the project's root.
 | `make crossings`     | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
 | `make plots`         | redraws the datasheet's curves, its table of figures and the model's parameters from the records of the last `make signoff` |
 | `make model-map`     | fits the model at tt and sweeps it over every degree, supply and pin voltage, outside CI, into doc/model_drift_map.png |
+| `make contributions` | splits the mismatch sigma of the untrimmed current at ss_rlow and ff_rhigh by device group, outside CI, into doc/contributions.rst |
 
 CI runs `.ci/run`, which checks for the tools and calls `make test`.
 
@@ -143,4 +144,5 @@ The project's folders are listed below.
 | tests/     | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/   | sign-off configurations, locked limits and the pending list     |
 | crossings/ | configuration of the crossing runs, outside CI                  |
+| analysis/  | configuration of the mismatch contribution runs, outside CI     |
 | doc/       | datasheet with its plots and generators, design review table, design failure notes, crossing results |

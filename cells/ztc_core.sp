@@ -17,26 +17,28 @@ xmlo1  D   S10  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=
 * String
 * ------------------------------------------------------------------------------
 * 20 equal segments, 1.41 um wide so poly CD stays small against the sheet spread
-xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=23.5
-xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.5
+* The segment length sets tt near 9.58 uA, which centres the mismatch run's
+* extremes at ff_rhigh and ss_rlow in 7 to 13 uA as far as function_typ allows.
+xrs1   T    S19  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs2   S19  S18  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs3   S18  S17  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs4   S17  S16  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs5   S16  S15  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs6   S15  S14  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs7   S14  S13  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs8   S13  S12  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs9   S12  S11  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs10  S11  S10  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs11  S10  S9   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs12  S9   S8   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs13  S8   S7   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs14  S7   S6   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs15  S6   S5   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs16  S5   S4   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs17  S4   S3   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs18  S3   S2   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs19  S2   S1   VSS sky130_fd_pr__res_high_po_1p41 l=23.65
+xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
 
 * ------------------------------------------------------------------------------
 * Feedback device and compensation
@@ -73,8 +75,8 @@ xcd3   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32
 * inversion (gm/I near 20 /V), where the resistor's drop of about 0.1 V
 * divides its threshold mismatch by 1 + gm*R, near 3. The wide, short
 * device gives back that drop in Vsg, so the mirror input stays above
-* 0.45 V at ss_cold. Its gate area is that of the earlier 24/1 unit, so the
-* gate pole does not move.
+* 0.45 V at ss_cold. Its 25 um2 of gate keeps the gate capacitance of a
+* 24/1 unit.
 * The input unit is degenerated like the others, so that every ratio is a
 * count of one unit at every corner and temperature.
 * cascode unit short and wide to keep its overdrive low
@@ -85,8 +87,8 @@ xmpi   PXI  PIN  PSI  VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 
 xmci   PIN  PCB  PXI  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias
-* a quarter of the unit's width gives the extra overdrive that the cascode
-* needs, and the unit's resistor lowers PCB with the units' sources
+* the narrow, long diode gives the extra overdrive that the cascode needs,
+* and the unit's resistor lowers PCB with the units' sources
 xrcb   VDD  PSCB VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb   PCB  PCB  PSCB VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

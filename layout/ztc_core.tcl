@@ -11,7 +11,7 @@
 set low_tap      10
 set low_count    1
 set string_count 20
-set string_l     23.5
+set string_l     23.65
 set rf_segments  4
 set rf_l         19.1
 

@@ -173,126 +173,133 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - 500
      - 7.0 to 13.0
    * - ss_cold_1v6
-     - 1.51
-     - 10.01
-     - 10.16
-     - 0.25
-     - 3.48
-     - 0.075
-     - 0.04
-     - 10.01
-   * - ss_cold_2v0
-     - 1.52
-     - 10.00
-     - 10.16
-     - 0.25
-     - 1.09
-     - 0.069
-     - 0.05
-     - 10.01
-   * - ff_hot_1v6
-     - 2.76
-     - 8.94
-     - 9.20
+     - 1.48
+     - 9.93
+     - 10.08
      - 0.23
-     - 3.69
-     - 0.083
-     - 1.46
-     - 8.94
+     - 3.12
+     - 0.299
+     - 0.04
+     - 9.93
+   * - ss_cold_2v0
+     - 1.57
+     - 9.92
+     - 10.07
+     - 0.23
+     - 1.37
+     - 0.264
+     - 0.05
+     - 9.93
+   * - ff_hot_1v6
+     - 2.82
+     - 8.86
+     - 9.12
+     - 0.22
+     - 3.13
+     - 0.480
+     - 1.53
+     - 8.86
    * - ss_rlow_cold
-     - 3.03, stretch missed
-     - 12.31
-     - 12.70
-     - 0.20
-     - 3.53
-     - 0.082
-     - 0.04
-     - 12.31
-   * - ss_rlow_hot
-     - 3.03, stretch missed
-     - 12.31
-     - 12.70
-     - 0.44
-     - 4.35
-     - 0.084
-     - 1.05
-     - 12.65
-   * - ff_rhigh_cold
-     - 4.20, stretch missed
-     - 7.43
-     - 7.76
-     - 0.36
-     - 3.07
-     - 0.065
-     - 0.04
-     - 7.75
-   * - ff_rhigh_hot
-     - 4.20, stretch missed
-     - 7.43
-     - 7.76
-     - 0.28
-     - 3.61
-     - 0.078
-     - 1.46
-     - 7.43
-   * - sf_cold
-     - 2.52
-     - 9.02
-     - 9.25
-     - 0.29
-     - 3.60
-     - 0.076
-     - 0.04
-     - 9.18
-   * - sf_hot
-     - 2.52
-     - 9.02
-     - 9.25
-     - 0.21
-     - 4.14
-     - 0.085
-     - 1.61
-     - 9.02
-   * - fs_cold
-     - 1.72
-     - 9.90
-     - 10.07
-     - 0.26
-     - 3.00
-     - 0.062
-     - 0.04
-     - 9.95
-   * - fs_hot
-     - 1.72
-     - 9.90
-     - 10.07
+     - 3.37, stretch missed
+     - 12.22
+     - 12.64
      - 0.19
-     - 3.79
-     - 0.078
+     - 3.25
+     - 0.370
+     - 0.04
+     - 12.22
+   * - ss_rlow_hot
+     - 3.37, stretch missed
+     - 12.22
+     - 12.64
+     - 1.23
+     - 4.13
+     - 1.91
+     - 1.06
+     - 12.64
+   * - ff_rhigh_cold
+     - 4.28, stretch missed
+     - 7.37
+     - 7.70
+     - 0.35
+     - 2.56
+     - 0.257
+     - 0.04
+     - 7.69
+   * - ff_rhigh_hot
+     - 4.28, stretch missed
+     - 7.37
+     - 7.70
+     - 0.26
+     - 2.87
+     - 0.381
+     - 1.53
+     - 7.37
+   * - sf_cold
+     - 2.58
+     - 8.94
+     - 9.18
+     - 0.27
+     - 3.20
+     - 0.307
+     - 0.04
+     - 9.11
+   * - sf_hot
+     - 2.58
+     - 8.94
+     - 9.18
+     - 0.20
+     - 3.61
+     - 0.628
+     - 1.71
+     - 8.94
+   * - fs_cold
+     - 1.67
+     - 9.82
+     - 9.99
+     - 0.25
+     - 2.59
+     - 0.286
+     - 0.04
+     - 9.87
+   * - fs_hot
+     - 1.67
+     - 9.82
+     - 9.99
+     - 0.28
+     - 3.30
+     - 0.584
      - 1.00
-     - 9.90
+     - 9.82
 
 The wake-up's overshoot stays under 0.01% at every case but ss_cold_2v0,
-where it is 3.3%, against the 10% that the project holds at the sign-off
+where it is 5.0%, against the 10% that the project holds at the sign-off
 corners.
 
 ===========
 4 Margins
 ===========
 
-The smallest margins are at ss_rlow_hot, 1.6 V. Its wake-up of 4.35 us is
-the slowest of every case, and its regulation of 0.44% is mostly the supply
-term (0.32%, against 0.02% at ss_rlow_cold). The string top sits near 1.3 V
-there, so the four string cascodes run close to triode at 1.6 V. Node D
-comes within 0.13 V of its window's top (VDD - 0.3 V) at ss_rlow_cold and
-ss_rlow_hot, the least of every case.
+The smallest margins are at ss_rlow_hot, 1.6 V. Its wake-up of 4.13 us is
+the slowest of every case, and READY rises at 3.75 us, before the outputs
+are within 1% but with them within 1.91%, against the 5% that READY
+promises. Its regulation of 1.23% is mostly the supply term (1.13%, against
+0.06% at ss_rlow_cold). The string top sits near 1.29 V there, and the
+mirror's source resistors take 0.13 V of the 0.31 V left above it, so the
+four string cascodes run in triode at 1.6 V and the string's current follows
+the supply. Node D comes within 0.13 V of its window's top (VDD - 0.3 V) at
+ss_rlow_cold and ss_rlow_hot, the least of every case.
 
 The first run of these cases found the loop in a second state at slow
 devices, 1.6 V and nominal or low resistors, with 19 to 22 uA at the output
 (design failure 1.9). After the fix, the drift and startup benches were run
-once more at ss_rlow_cold and ss_rlow_hot with the supply at 1.5 V, below the
-specification's range, to measure the margin to that state. Both stayed on
-the working point (12.3 to 12.9 uA), with D at the top of its window.
+once more at ss_rlow_cold and ss_rlow_hot below the specification's range,
+to measure the margin to that state. With the mirror's source resistors the
+loop stays on its working point at 1.6 V, but at 1.55 V it reaches the
+second state at 125 C (15.7 uA, with D above its window), and at 1.5 V as
+well (15.3 uA). Without the resistors it stayed on the working point at
+1.5 V. The margin below the supply range is therefore about 50 mV at slow
+devices, low resistors and 125 C (design failure 1.16).
 
 =====
 5 Run
@@ -308,8 +315,9 @@ with the circuit of this revision.
 It builds the core's layout and runs ``signoff sim -j 4 crossings/ztcbias.toml
 drift regulation wakeup powerdown startup --corner CASES --samples 0`` once,
 with the 11 cases of section 1, and writes the log to build/crossings.log and
-signoff's own tables to build/crossings/spec/. The 1.5 V runs of section 4
-added ``--at vdd=1.5`` at two cases.
+signoff's own tables to build/crossings/spec/. The runs below the supply
+range in section 4 added ``--at vdd=1.55`` and ``--at vdd=1.5`` at two
+cases.
 
 The configuration contains the same cells and benches as the sign-off
 configuration, with the core's layout, and includes the locked limits of the

@@ -142,14 +142,14 @@ ENI (EN buffered) to the other blocks.
 The core is drawn by a Magic script from the kit's device generators and is
 simulated from its extracted netlist. The bank, the ready detector and the
 enable buffer are not drawn yet, and are simulated as schematics with
-estimated wire loads. The drawn core occupies 98.9 um by 219.5 um
-(21,690 um² from the LVS check) and is shown below.
+estimated wire loads. The drawn core occupies 105.8 um by 216.9 um
+(22,926 um² from the LVS check) and is shown below.
 
 .. figure:: ztc_core_layout.png
    :width: 600px
    :alt: Layout of the drawn ZTC core
 
-   Drawn core, 98.9 um by 219.5 um.
+   Drawn core, 105.8 um by 216.9 um.
 
 The rows of the core, from the top, are listed below.
 
@@ -235,6 +235,11 @@ The outputs are specified into the load that the testbenches use. Each pin
 sees 2 pF to VSS and is held at 0.9 V through 1 kOhm, and the regulation row
 moves the held voltage from 0.5 V to VDD. An output pin below 0.5 V is
 outside the specified compliance.
+
+The supply must not fall below 1.6 V while EN is high. With slow devices,
+low resistors and 125 C, the core reaches a second operating point near
+15.7 uA at 1.55 V, because the string's cascodes run out of headroom
+(design failure 1.16).
 
 EN must be held low while VDD ramps, until VDD is inside 1.6 to 2.0 V. READY
 compares two currents that come from the same core, and neither is defined
@@ -376,8 +381,8 @@ The units and their counts are listed below.
      - 2.5 uA for the pair
      - M_HI 1, M_LO 1
 
-The string is 20 equal res_high_po segments, 1.41 um wide and 23.5 um long,
-about 5.7 kOhm each and 114 kOhm in all at 27 C with the kit's typical sheet.
+The string is 20 equal res_high_po segments, 1.41 um wide and 23.65 um long,
+about 5.7 kOhm each and 115 kOhm in all at 27 C with the kit's typical sheet.
 M_HI's gate is on the top and M_LO's on S10, at half the top's voltage. The
 width keeps the poly's width variation small against the sheet's own spread.
 M_F's degeneration is four res_high_po segments 0.35 um wide and 19.1 um
@@ -467,16 +472,44 @@ the sample rows of a mismatch run.
 .. include:: characteristics.rst
 
 Every binding row is met. The stretch row drift_stretch is missed, with
-4.20% at ff_rhigh against 3%, and gates nothing. Design failures 1.7 and 1.9
-give the attempts to centre the drift's vertex, and the crossing results
-(Crossing cases, section 1) show every binding limit met at the eleven
-crossings of the specification's ranges as well.
+4.28% at ff_rhigh against 3%, and the stretch row wakeup_fast with 3.02 us
+at ss_cold against 2 us. Neither gates anything. Design failures 1.7 and 1.9
+give the attempts to centre the drift's vertex, 1.15 those to shorten the
+wake-up, and the crossing results (Crossing cases, section 1) show every
+binding limit met at the eleven crossings of the specification's ranges as
+well.
 
-The absolute current spans 7.43 uA at ff_rhigh to 12.69 uA at ss_rlow, which
+The absolute current spans 7.37 uA at ff_rhigh to 12.58 uA at ss_rlow, which
 uses most of the specification's window of 7.0 to 13.0 uA. The sheet
 resistance of the string takes about three quarters of that spread (design
 failure 1.8), so a trim of the string, not provided here, would be the way to
-narrow it.
+narrow it. Over the mismatch of a part the rows iout_low_mc and iout_high_mc
+hold the mean less and plus three sigma of 30 samples, 7.18 uA at ff_rhigh
+and 12.89 uA at ss_rlow. The sigma of the current is 0.80% and 0.71% of its
+mean there.
+
+6.1 Mismatch contributions
+==========================
+
+The sigma of the absolute current is common to the four outputs and comes
+from the core's mirror and from the bank's reference branch. It was split by
+device group with the kit's own mismatch model, switched on for one group at
+a time. Every device outside the group carries a very large ``mult``, which
+in the kit's models divides only the mismatch term, so the group keeps its
+draws and the rest of the circuit stays nominal. The drift bench's
+temperature sweep is then run for each of the sign-off's seeds 1 to 30
+(``make contributions``, benches/contributions.py, outside CI), on the
+extracted core with the other blocks as schematic.
+
+.. include:: contributions.rst
+
+The string's four mirror units weigh most, because their ratio to the D
+load's unit sets the loop's balance and their ratio to the bank's units sets
+IBANK, so their error enters with a weight of n/(n-1), about 1.3. The input
+unit, the cascode-bias unit and the threshold unit contribute nothing,
+because the loop sets the mirror's gate and the absolute current rests on
+ratios of the other units. The groups' root sum of squares exceeds the
+``all`` row by the sampling scatter of 30 samples.
 
 =================
 7 Typical curves
@@ -493,7 +526,7 @@ shape of the ZTC cancellation and the spread between the resistor corners.
    :alt: Output current over temperature at the five corners
 
 The first wake-up at tt is shown below with EN and READY. The outputs come
-within 1% of final 2.65 us after EN, and READY rises at 8.04 us.
+within 1% of final 2.01 us after EN, and READY rises at 3.41 us.
 
 .. figure:: wakeup.png
    :width: 640px
@@ -655,7 +688,7 @@ default are not fitted.
 
 The fit of the core law is checked against the core's own IBANK before the
 model is compiled, and the bench prints the largest difference as
-core_fit_pct (0.032% in the release run). pytest tests of fit.py give known
+core_fit_pct (0.031% in the release run). pytest tests of fit.py give known
 parameters back from synthetic records, and fail on missing, empty or
 garbled simulation output.
 
@@ -675,34 +708,34 @@ outputs loaded as in section 3. The agreement is listed below.
      - Transistors
      - Limit
    * - Largest output current error from -40 to 125 C
-     - 0.035%
+     - 0.034%
      - reference
      - 1%
    * - Drift, -40 to 125 C
-     - 2.137%
-     - 2.097%
+     - 2.188%
+     - 2.150%
      - 6%
    * - Lowest output current
-     - 9.453 uA
-     - 9.457 uA
+     - 9.371 uA
+     - 9.374 uA
      - 7.0 uA
    * - Highest output current
-     - 9.660 uA
-     - 9.659 uA
+     - 9.581 uA
+     - 9.580 uA
      - 13.0 uA
    * - Wake-up to 1% of final
-     - 2.21 us
-     - 2.65 us
+     - 1.54 us
+     - 2.01 us
      - none at tt
    * - EN to READY
-     - 8.05 us
-     - 8.04 us
+     - 3.12 us
+     - 3.41 us
      - 15 us
 
-The wake-up of the model is 0.44 us short, because the core was fitted
+The wake-up of the model is 0.47 us short, because the core was fitted
 into the bank alone, while in the macro NGATE also charges the ready
-detector's lag. The model does not follow the transistors in the cases
-listed below.
+detector's lag, and READY follows 0.29 us early for the same reason. The
+model does not follow the transistors in the cases listed below.
 
 - It holds one corner. A model of another corner needs the model bench run
   at that corner.
@@ -731,9 +764,9 @@ for CI on the transistors. The run at this revision gave the results below.
    * - Supply and pin pairs, each over 166 temperatures
      - 243
    * - Drift, -40 to 125 C
-     - 2.138% at every pair, to four digits
+     - 2.189% at every pair, to four digits
    * - Output current
-     - 9.448 to 9.672 uA
+     - 9.366 to 9.592 uA
    * - Pairs outside the specification's drift or current limits
      - none
 
@@ -757,6 +790,9 @@ both configurations.
 The mismatch rows use 30 samples at tt with fixed seeds. They hold the
 output-to-output sigma, READY's promise, the loop's phase margin, the
 start-up, the wake-up, its overshoot and the delay to READY in every sample.
+The rows of the absolute current, iout_low_mc and iout_high_mc, use 30
+samples at ff_rhigh and ss_rlow, where the lowest and highest currents lie,
+and hold the mean less or plus three sigma.
 
 9.3 Crossings
 =============
@@ -785,12 +821,12 @@ deliberate test bugs. They are listed below.
      - Row that catches it
    * - bank_cascode_diode_short
      - the bank's cascode-bias diode drawn at L = 1 um instead of 10 um
-     - regulation (8.96% at ss_cold against 1.5%)
+     - regulation (8.97% at ss_cold against 1.5%)
    * - string_unit_on_d
      - one string cascode unit drawn to D instead of the string top in the
        core's layout, so that the model's fit of the core moves the model's
        current
-     - model_iout_high (27.7 uA against 13 uA in the release run's faulted copy)
+     - model_iout_high (24.8 uA against 13 uA in the release run's faulted copy)
    * - layout_wrong_branch
      - one string cascode unit drawn to IBANK in the core's layout
      - LVS of the core
@@ -811,8 +847,9 @@ revision. The last lines are given below.
 9.6 Open items
 ==============
 
-signoff/pending holds one row, drift_stretch. The stretch limit of 3% on the
-drift is missed, with a best figure of 4.20% at ff_rhigh, and the row gates
-nothing. The enable buffer, the bank and the ready detector are not drawn,
+signoff/pending holds two rows, both stretch rows that gate nothing. The
+stretch limit of 3% on the drift is missed, with a best figure of 4.28% at
+ff_rhigh, and the stretch limit of 2 us on the wake-up with 3.02 us at
+ss_cold. The enable buffer, the bank and the ready detector are not drawn,
 since the specification asks for the core's layout only, and they are
 simulated as schematics with estimated wire loads. No trim is provided.

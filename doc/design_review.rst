@@ -196,8 +196,10 @@ attempt.
      - Every mirror unit is a 72/0.35 pfet on its own res_high_po source
        resistor of 0.69 by 100 um, which divides its threshold's share by
        about 3 while the mirror input stays above 0.45 V at ss_cold. The
-       bank's sink unit is doubled in area to 7.9/8.6. The contributions
-       are given by the datasheet (section 6.1).
+       bank's sink unit is doubled in area to 7.9/8.6, and the string's
+       segments lengthened to 23.65 um, which moves tt to 9.58 uA and
+       centres the extremes of the mismatch run in the window. The
+       contributions are given by the datasheet (section 6.1).
      - iout_low_mc at ff_rhigh and iout_high_mc at ss_rlow, 30 samples,
        statistic 3sigma; make contributions, outside CI
    * - 16

@@ -428,6 +428,13 @@ rough measure of sigma, so the operating point was repeated with seeds 31 to
 Units of 96/0.35 on 110 um resistors, with the larger sink, gave 0.53%, at
 the cost of a mirror row a third taller again, and were not taken.
 
+The first release run with these changes gave iout_high_mc 12.974 uA at
+ss_rlow and iout_low_mc 7.274 uA at ff_rhigh, margins of 0.2% and 3.9%. The
+string's segments were lengthened from 23.5 to 23.65 um, which moves every
+current down by 0.8% and tt from 9.66 to 9.58 uA, still inside
+function_typ. The release run of section 9.5 of the datasheet gives the
+resulting figures.
+
 1.15 Wake-up and READY delay
 ============================
 
@@ -486,3 +493,47 @@ The replica's lag was cut from 2.0 to 0.45 MOhm (ready_det, xrlag), since
 the core now settles within 1% in 3.0 us at the slowest corner. READY then
 rises 2.7 to 4.5 us after EN at the five corners on the extracted core,
 with ready_error_pct between 0.09 and 0.38%, and ready_fast is met.
+
+1.16 Margin to the second state below the supply range
+======================================================
+
+The crossing runs of the changed core (Crossing cases, section 4) met every
+binding limit, but at slow devices, low resistors and 125 C the string's
+cascodes run in triode at 1.6 V, and the loop reached its second state at
+1.55 V (15.7 uA) and at 1.5 V (15.3 uA). The mirror's source resistors take
+about 0.13 V of the string top's headroom there. An operating point of the
+schematic at 125 C and 1.5 V, run outside the project with the resistor
+length as the only change, placed the trade as listed below, with the sigma
+of the highest current at ss_rlow over 90 samples (seeds 1 to 90).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Source resistor length
+     - Sigma
+     - At 1.55 V
+     - At 1.5 V
+   * - 100 um (kept)
+     - 0.58 %
+     - second state
+     - second state
+   * - 80 um
+     - 0.65 %
+     - working point
+     - second state
+   * - 60 um
+     - 0.74 %
+     - working point
+     - second state
+   * - 40 um
+     - 0.88 %
+     - working point
+     - working point
+
+A resistor short enough to hold 1.5 V gives back most of the mismatch
+repair, and iout_high_mc would sit within 0.5% of its limit. The
+specification's supply range starts at 1.6 V, where every case holds, so the
+resistors were kept at 100 um. The margin below the range is about 50 mV at
+that crossing, and the datasheet's operating conditions hold VDD at 1.6 V or
+more.

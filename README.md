@@ -53,52 +53,73 @@ the specification, from `signoff run --release` on signoff/ztcbias.toml and
 signoff/ztc_core.toml at this revision. Every row runs on the extracted
 netlist of the drawn core with the other three blocks as schematic, with kit
 junction areas and estimated wire loads. Mismatch rows use 30 fixed-seed
-samples at tt. The datasheet gives every row with its
+samples at tt, except the project's rows of the absolute current, which use
+30 samples at ff_rhigh and ss_rlow. The datasheet gives every row with its
 least, typical and worst figure, the typical curves and the model.
 
 | Row                  | Limit           | Worst figure   | Corner        |
 |----------------------|-----------------|----------------|---------------|
-| drift                | ≤ 6 %           | 4.20 %         | ff_rhigh      |
-| drift_stretch        | ≤ 3 % (stretch) | 4.20 %, missed | ff_rhigh      |
-| iout_low             | ≥ 7.0 uA        | 7.43 uA        | ff_rhigh      |
-| iout_high            | ≤ 13.0 uA       | 12.69 uA       | ss_rlow       |
-| regulation           | ≤ 1.5 %         | 0.29 %         | ss_cold       |
-| mismatch             | sigma ≤ 1 %     | 0.43 %         | tt            |
-| wakeup               | ≤ 5 us          | 3.50 us        | ss_cold       |
-| ready_early          | ≤ 5 %           | 0.089 %        | ff_hot        |
-| ready_mismatch       | ≤ 5 %           | 0.16 %         | tt, sample 21 |
-| powerdown            | ≤ 500 nA        | 1.5 nA         | ff_hot        |
-| quiescent            | ≤ 80 uA         | 32.0 uA        | tt            |
-| function_typ         | 9.5 to 10.5 uA  | 9.66 uA        | tt            |
+| drift                | ≤ 6 %           | 4.28 %         | ff_rhigh      |
+| drift_stretch        | ≤ 3 % (stretch) | 4.28 %, missed | ff_rhigh      |
+| iout_low             | ≥ 7.0 uA        | 7.37 uA        | ff_rhigh      |
+| iout_high            | ≤ 13.0 uA       | 12.58 uA       | ss_rlow       |
+| regulation           | ≤ 1.5 %         | 0.28 %         | ss_cold       |
+| mismatch             | sigma ≤ 1 %     | 0.37 %         | tt            |
+| wakeup               | ≤ 5 us          | 3.02 us        | ss_cold       |
+| ready_early          | ≤ 5 %           | 0.38 %         | ff_rhigh      |
+| ready_mismatch       | ≤ 5 %           | 0.39 %         | tt, sample 21 |
+| powerdown            | ≤ 500 nA        | 1.6 nA         | ff_hot        |
+| quiescent            | ≤ 80 uA         | 31.6 uA        | tt            |
+| function_typ         | 9.5 to 10.5 uA  | 9.58 uA        | tt            |
 | function             | ≥ 2 cycles      | 2              | every corner  |
-| stability            | ≥ 45 deg        | 77.4 deg       | ss_cold       |
-| stability_mismatch   | ≥ 45 deg        | 79.6 deg       | tt, sample 23 |
-| startup              | 7.0 to 13.0 uA  | 7.43 uA        | ff_rhigh      |
-| startup_mismatch     | 7.0 to 13.0 uA  | 9.23 uA        | tt, sample 29 |
-| model                | ≤ 1 %           | 0.035 %        | tt            |
-| core_drift (core)    | ≤ 6 %           | 4.22 %         | ff_rhigh      |
+| stability            | ≥ 45 deg        | 69.5 deg       | ss_cold       |
+| stability_mismatch   | ≥ 45 deg        | 74.7 deg       | tt, sample 30 |
+| startup              | 7.0 to 13.0 uA  | 7.37 uA        | ff_rhigh      |
+| startup_mismatch     | 7.0 to 13.0 uA  | 9.42 uA        | tt, sample 9  |
+| model                | ≤ 1 %           | 0.034 %        | tt            |
+| core_drift (core)    | ≤ 6 %           | 4.30 %         | ff_rhigh      |
 
-The project adds rows of its own, also met at every corner and in every
-mismatch sample. The delay from EN to READY is held under 15 us (worst
-9.81 us at ss_cold, 9.58 us in the mismatch run), the wake-up time under
-5 us in every mismatch sample (worst 2.78 us), and the wake-up's overshoot
-(the largest excess of any output over its final value) under 10% (worst
-0.006% at ss_rlow, 0.003% in the mismatch run). The Verilog-A model's own
-drift and current at tt are held to the specification's drift and current
-limits (2.14% and 9.45 to 9.66 uA).
+The project adds rows of its own, listed below with their worst figures
+from the same run. Each is met at every corner and in every mismatch sample
+except the stretch row wakeup_fast, which gates nothing.
+
+| Row                  | Limit            | Worst figure   | Where                   |
+|----------------------|------------------|----------------|-------------------------|
+| iout_low_mc          | ≥ 7.0 uA, 3sigma | 7.18 uA        | ff_rhigh, 30 samples    |
+| iout_high_mc         | ≤ 13.0 uA, 3sigma| 12.89 uA       | ss_rlow, 30 samples     |
+| wakeup_all           | ≤ 5 us           | 3.02 us        | ss_cold                 |
+| wakeup_mismatch      | ≤ 5 us           | 2.13 us        | tt, sample 17           |
+| wakeup_fast          | ≤ 2 us (stretch) | 3.02 us, missed| ss_cold                 |
+| ready_fast           | ≤ 5 us (stretch) | 4.52 us        | ss_cold                 |
+| ready_delay          | ≤ 15 us          | 4.52 us        | ss_cold                 |
+| ready_delay_mismatch | ≤ 15 us          | 3.53 us        | tt, sample 19           |
+| overshoot            | ≤ 10 %           | 1.65 %         | ff_hot                  |
+| overshoot_mismatch   | ≤ 10 %           | 0.0003 %       | tt, sample 17           |
+| model_drift          | ≤ 6 %            | 2.19 %         | tt                      |
+| model_iout_low, model_iout_high | 7.0 to 13.0 uA | 9.37 to 9.58 uA | tt      |
+
+The absolute current over mismatch is held by the pfet mirror of the core.
+Each mirror unit is a 72/0.35 pfet on its own res_high_po source resistor,
+which divides the unit's threshold mismatch by about 3 while the mirror
+input keeps 0.46 V at ss_cold, and the bank's sink unit is twice the area
+that output-to-output matching needs. The sigma of the current at the two
+extreme corners fell from 1.7% to 0.71% at ss_rlow and 0.80% at ff_rhigh.
+`make contributions` splits that sigma by device group (datasheet, section
+6.1), and design failure 1.14 gives the attempts.
 
 The drift bench also prints the temperature of the current's extreme
-(vertex_c), 27 C at tt, -17 C at ff_rhigh and 72 C at ss_rlow. Design
+(vertex_c), 26 C at tt, -19 C at ff_rhigh and 71 C at ss_rlow. Design
 failure 1.7 gives the attempts to centre it, and 1.8 the split of the
 current spread between ff_rhigh and ss_rlow. The sheet resistance of the
 string accounts for 73% of that spread on a logarithmic scale, the shift of
 the ZTC voltage with the transistor corner for 19%, and the drift within the
 two corners for 8%.
 
-The drawn core occupies 97.3 um by 103.9 um (10,103 um² from the LVS check).
-Its configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
+The drawn core occupies 105.8 um by 216.9 um (22,926 um² from the LVS
+check), most of it taken by the mirror's source resistors. Its
+configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
 core_drift. Both configurations end with SIGNOFF PASS under `--release`.
-signoff/pending holds only the stretch row, which is missed and gates
+signoff/pending holds only the two stretch rows, which are missed and gate
 nothing. Three planted faults are caught. A cascode-bias diode drawn short in
 the output bank fails regulation, a string cascode drawn to D in the core's
 layout moves the model's fitted current above 13 uA, and a string cascode
@@ -106,8 +127,10 @@ wired to the bank in the core's layout fails LVS.
 
 The shortest bench of each block was also run at 11 crossings of the
 specification's ranges (`make crossings`, outside CI). Every binding limit
-is met there. The crossing results (Crossing cases, section 1) give the cases
-and figures.
+is met there. At slow devices, low resistors and 125 C the core reaches a
+second operating point at 1.55 V, 50 mV below the supply range (design
+failure 1.16). The crossing results (Crossing cases, section 1) give the
+cases and figures.
 
 ## 4 Use
 

@@ -508,8 +508,10 @@ load's unit sets the loop's balance and their ratio to the bank's units sets
 IBANK, so their error enters with a weight of n/(n-1), about 1.3. The input
 unit, the cascode-bias unit and the threshold unit contribute nothing,
 because the loop sets the mirror's gate and the absolute current rests on
-ratios of the other units. The groups' root sum of squares exceeds the
-``all`` row by the sampling scatter of 30 samples.
+ratios of the other units. The groups' root sum of squares comes within 10%
+of the ``all`` row, which is the scatter that 30 samples leave. The ``all``
+row equals the sigma of the release run's rows iout_high_mc and
+iout_low_mc, since it draws the same samples.
 
 =================
 7 Typical curves

@@ -133,8 +133,8 @@ failure notes give every attempt behind rows 10 to 12 and 14.
      - The drift bench prints the vertex. ZTC units of L = 20 um with a
        second M_LO moved the tt vertex to 37 C and the worst drift to
        3.55%, but let the loop latch at the crossings (row 14), so they
-       were taken back. The vertex stays at 27 C at tt, -17 C at ff_rhigh
-       and 72 C at ss_rlow, and drift_stretch stays listed at 4.20%, since
+       were taken back. The vertex stays at 26 C at tt, -19 C at ff_rhigh
+       and 71 C at ss_rlow, and drift_stretch stays listed at 4.28%, since
        it gates nothing.
      - drift bench prints vertex_c; drift_stretch (stretch row)
    * - 12

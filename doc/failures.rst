@@ -360,7 +360,7 @@ the bank's four units 0.76%, the output bank 0.42%, the string's resistors
 its threshold moves every output unit alike and the current rests on ratios
 of output units only. The pfet units ran in weak inversion (gm/I near
 21 /V at ss_cold), so their 1.2 mV of threshold sigma became 2.5% of
-current each. The table of the datasheet (section 6) comes from the
+current each. The table of the datasheet (section 6.1) comes from the
 project's own bench, benches/contributions.py.
 
 Every fix costs headroom at the mirror input, which sat at 0.463 V at
@@ -492,7 +492,7 @@ and its phase margin of 45.8 deg at ss_cold ruled it out.
 The replica's lag was cut from 2.0 to 0.45 MOhm (ready_det, xrlag), since
 the core now settles within 1% in 3.0 us at the slowest corner. READY then
 rises 2.7 to 4.5 us after EN at the five corners on the extracted core,
-with ready_error_pct between 0.09 and 0.38%, and ready_fast is met.
+with ready_error_pct between 0.27 and 0.38%, and ready_fast is met.
 
 1.16 Margin to the second state below the supply range
 ======================================================

@@ -10,10 +10,10 @@
 * ------------------------------------------------------------------------------
 
 * 0.45 MOhm into 0.7 pF and the replica's gate, a time constant near
-* 0.5 us at tt. READY rises about four time constants after EN, when the
-* replica has come within 10% of its final current, and the core settles
-* within 1% in 3.0 us at the slowest corner. The lag charges through NGATE
-* and starves the bank diode while it does, so C is kept small.
+* 0.5 us at tt. READY rises once the replica has come within 10% of its
+* final current, 3.4 us after EN at tt, and the core settles within 1% in
+* 3.0 us at the slowest corner. The lag charges through NGATE and starves
+* the bank diode while it does, so C is kept small.
 xrlag  NGATE RG  VSS sky130_fd_pr__res_high_po w=0.35 l=480
 xclag  VSS   RG  VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=13 ad=1.885 as=1.885 pd=13.58 ps=13.58
 

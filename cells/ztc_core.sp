@@ -159,7 +159,8 @@ xmsd   X    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 xmip   SUG  X    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin   SUG  X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* three times the first injector's width, which lifts D in about 0.3 us
+* three times the first injector's width, which lifts D in about 0.7 us at
+* ss_cold
 * The release on M_F's current, not this width, keeps D below its working point.
 xmsu   D    SUG  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 

@@ -296,10 +296,10 @@ release run of section 9.5.
 
 .. include:: corners.rst
 
-Most of the wake-up is spent before the outputs move. The injector lifts D
-in about 0.3 us, and M_F then discharges the mirror's gate from VDD to its
-working point, which takes about 1 us at ss_cold. The loop then settles with
-its dominant pole (design failure 1.15).
+Most of the wake-up is spent before the outputs move. At ss_cold the
+injector lifts D in about 0.7 us, and M_F then discharges the mirror's gate
+from VDD to its working point in about 0.8 us. The loop then settles with its
+dominant pole (design failure 1.15).
 
 The wakeup testbench also cuts a wake-up short with a 1 us pulse of EN, and
 re-enables the macro after 0.3 us with EN low. READY's promise below is
@@ -849,9 +849,12 @@ revision. The last lines are given below.
 9.6 Open items
 ==============
 
-signoff/pending holds two rows, both stretch rows that gate nothing. The
-stretch limit of 3% on the drift is missed, with a best figure of 4.28% at
-ff_rhigh, and the stretch limit of 2 us on the wake-up with 3.02 us at
-ss_cold. The enable buffer, the bank and the ready detector are not drawn,
+signoff/pending holds three rows. Two are stretch rows that gate nothing.
+The stretch limit of 3% on the drift is missed, with a best figure of 4.28%
+at ff_rhigh, and the stretch limit of 2 us on the wake-up with 3.02 us at
+ss_cold. The third is a planted fault. The specification asks for two faults
+in circuits, one of them moving a figure of the model, and string_unit_on_d
+moves the model's figure from the core's layout, so a second circuit fault
+is still to come with the trim DAC. The enable buffer, the bank and the ready detector are not drawn,
 since the specification asks for the core's layout only, and they are
 simulated as schematics with estimated wire loads. No trim is provided.

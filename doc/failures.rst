@@ -441,10 +441,11 @@ resulting figures.
 After the mirror change the slowest wake-up on the schematic was 4.02 us at
 ff_rhigh and 3.75 us at ss_cold, with READY at 9.5 to 9.8 us
 (`signoff sim signoff/ztcbias.toml wakeup stability --schematic` at the
-five corners). The record at ss_cold shows three phases. The injector lifts
-D in 0.3 us, M_F then discharges the mirror gate from VDD to its working
-point in about 1 us, and the loop settles with a time constant of about
-0.65 us, set by its crossing near 0.25 to 0.5 MHz. The attempts on the
+five corners). The record at ss_cold shows three phases, read again on the
+kept design's extracted core. The injector lifts D in about 0.7 us, M_F then
+discharges the mirror gate from VDD to its working point in about 0.8 us,
+and the loop settles with a time constant of about 0.65 us, set by its
+crossing near 0.25 to 0.5 MHz. The attempts on the
 settling are listed below, the first three on the schematic and the last
 two on the extracted core (`signoff sim` without `--schematic`).
 
@@ -484,8 +485,8 @@ two on the extracted core (`signoff sim` without `--schematic`).
      - 69.6 deg at ss_cold
      - Overshoot of 1.3% at ff_hot, wakeup_fast missed
 
-The dead time is the mirror gate's discharge, which none of the attempts
-shortened without overshoot, so wakeup_fast stays listed with the kept
+The dead time is the injector's lift of D and the mirror gate's discharge,
+which none of the attempts shortened without overshoot, so wakeup_fast stays listed with the kept
 design's figure. C_D cut to one unit was also simulated on the schematic,
 and its phase margin of 45.8 deg at ss_cold ruled it out.
 
@@ -537,3 +538,17 @@ specification's supply range starts at 1.6 V, where every case holds, so the
 resistors were kept at 100 um. The margin below the range is about 50 mV at
 that crossing, and the datasheet's operating conditions hold VDD at 1.6 V or
 more.
+
+1.17 Layout of the short mirror units
+=====================================
+
+Two faults were met while the core was redrawn with the 72/0.35 units. The
+mirror's dummies tie their gates straight to the ring, and on a 0.35 um gate
+the contact's own m1 fell under the minimum metal area (met1.6 in KLayout's
+DRC). Such a gate now gets the m1 pad that a via would give it. The 1 um
+cascodes no longer stand on the pitch of the mirror units above them, so the
+nets between the two rows run through the channel, where the stub of a net
+coming down met the stub of another net coming up at nearly the same place.
+The router now orders the tracks that two rows share so that such stubs
+never overlap, and stops with an error where no order exists. The core then
+passed DRC and LVS.

@@ -119,8 +119,9 @@ The drawn core occupies 105.8 um by 216.9 um (22,926 um² from the LVS
 check), most of it taken by the mirror's source resistors. Its
 configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
 core_drift. Both configurations end with SIGNOFF PASS under `--release`.
-signoff/pending holds only the two stretch rows, which are missed and gate
-nothing. Three planted faults are caught. A cascode-bias diode drawn short in
+signoff/pending holds the two stretch rows, which are missed and gate
+nothing, and the second planted fault in a circuit that the specification
+asks for, which is to come with the trim DAC. Three planted faults are caught. A cascode-bias diode drawn short in
 the output bank fails regulation, a string cascode drawn to D in the core's
 layout moves the model's fitted current above 13 uA, and a string cascode
 wired to the bank in the core's layout fails LVS.

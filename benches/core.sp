@@ -1,4 +1,4 @@
-ztc_core IBANK drift over temperature, core alone
+ztc_core bank current drift over temperature, core alone
 * ------------------------------------------------------------------------------
 * core.sp  Core alone into the bank's reference branch
 * ------------------------------------------------------------------------------
@@ -12,10 +12,12 @@ ven    ENDRV  0      {vdd}
 ren    ENDRV  EN     1k
 
 xbuf   VDD 0 EN ENI ENB                 en_buf
-xdut   VDD 0 ENI ENB NGATE NCASC ITHR   ztc_core
+* The base and the two lower segments feed the reference, as at code 0, and
+* the upper segments run into the trim DAC's dump diode.
+xdut   VDD 0 ENI ENB NGATE NGATE NGATE DMP DMP NCASC SUG ztc_core
 
 * reference branch of the output bank
-* The diode sources return through vsense, which reads IBANK.
+* The diode sources return through vsense, which reads the bank current.
 xmrc0  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmrc1  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmrc2  NGATE NCASC XREF  0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
@@ -29,9 +31,9 @@ vsense XSENSE 0      0
 * cascode bias diode
 xmcb   NCASC NCASC 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* replica sink unit of the ready detector
-xmrepc ITHR  NCASC XR 0 sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmreps XR    NGATE 0  0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+* dump of the trim DAC
+xmdp0  DMP   DMP   0 0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+xmdp1  DMP   DMP   0 0 sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * The start-up's sense node makes some sweep points converge slowly. With
 * too few iterations ngspice falls back to a transient operating point, whose

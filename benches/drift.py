@@ -215,7 +215,7 @@ def deck(settings, netlist_path, top_path, high, gate, model):
 * transient operating point
 .options itl2=200
 
-{spice.surroundings('{vdd}')}
+{spice.surroundings('{vdd}', spice.trim_code())}
 .control
 set num_threads=1
 set wr_singlescale

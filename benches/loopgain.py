@@ -166,7 +166,7 @@ def deck(settings, netlist_path, top_path, vdd):
 .include {netlist_path}
 .include {top_path}
 
-{spice.surroundings(f'dc {vdd} pwl(0 {vdd} 1 {vdd})')}
+{spice.surroundings(f'dc {vdd} pwl(0 {vdd} 1 {vdd})', spice.trim_code())}
 * string step, drawn from T
 istep  xdut.xcore.t  0  dc 0 pwl(0 0 {STEP_TIME} 0 {STEP_TIME + 10e-9} {STEP_CURRENT})
 

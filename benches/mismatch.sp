@@ -10,7 +10,9 @@ vdd    VDD    0  {vdd}
 ven    ENDRV  0  pwl(0 0 1u 0 1.002u {vdd})
 ren    ENDRV  EN 1k
 
-xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias
+xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    ztcbias
+.include benches/trim_pins.inc
 
 * ready load
 xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,6 +31,10 @@ vout2  NOUT2  0      0.9
 cout3  IOUT3  0      2p
 rout3  IOUT3  NOUT3  1k
 vout3  NOUT3  0      0.9
+
+* Gear integration, since trapezoidal ringing on the trim latches' enable
+* flipped a latch within one time step as it closed
+.options method=gear
 
 .control
 save vout0#branch vout3#branch

@@ -10,7 +10,14 @@ vdd    VDD    0  {vdd}
 ven    ENDRV  0  {vdd}
 ren    ENDRV  EN 1k
 
-xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias
+xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    ztcbias
+.include benches/trim_pins.inc
+
+* trim latches held open
+* A closed latch has two DC solutions, so its enable is held high and the
+* code reaches the DAC straight from the pins.
+bopen  xdut.xdac.open 0 v = v(VDD)
 
 * ready load
 xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -109,14 +109,50 @@ def instance_tokens(text, cell, instance):
 # Bench surroundings
 # ------------------------------------------------------------------------------
 
-def surroundings(enable):
-    """Supply, enable through 1 kOhm, the macro, its READY load and four outputs at 0.9 V."""
+def trim_code():
+    """The trim code of this run, 0 unless a row sets it with `at`."""
+    text = os.environ.get("SIGNOFF_CODE", "0")
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_CODE is not a number: {text!r}") from None
+    if code != float(text) or not -64 <= code <= 63:
+        raise BenchError(f"SIGNOFF_CODE is no seven-bit code: {text!r}")
+    return code
+
+
+def trim_bits(code):
+    """TRIM6..TRIM0 of a two's-complement code, TRIM6 first."""
+    if not -64 <= code <= 63:
+        raise BenchError(f"no seven-bit code: {code}")
+    pattern = code % 128
+    return [(pattern >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def surroundings(enable, code=0, held_open=True):
+    """Supply, enable and TRIM through 1 kOhm, the macro, its READY load and four outputs at 0.9 V.
+
+    With HELD_OPEN the trim latches' enable is held high, so that a DC
+    solution takes the code from the pins instead of either state of a
+    closed latch.
+    """
     lines = [
         "vdd    VDD    0      {vdd}",
         f"ven    ENDRV  0      {enable}",
         "ren    ENDRV  EN     1k",
         "",
-        "xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias",
+        "xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 " + " ".join(f"TRIM{bit}" for bit in range(6, -1, -1))
+        + " ztcbias",
+        "",
+    ]
+    for bit, level in zip(range(6, -1, -1), trim_bits(code)):
+        lines += [
+            f"vtrim{bit} TDRV{bit}  0      {{vdd*{level}}}",
+            f"rtrim{bit} TDRV{bit}  TRIM{bit}  1k",
+        ]
+    if held_open:
+        lines += ["", "bopen  xdut.xdac.open 0 v = v(VDD)"]
+    lines += [
         "",
         "xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xloadn READYB READY 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",

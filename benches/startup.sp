@@ -10,7 +10,9 @@ ztcbias start-up on a slow supply ramp
 vdd    VDD    0  pwl(0 0 50u {vdd})
 ren    VDD    EN 1k
 
-xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias
+xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    ztcbias
+.include benches/trim_pins.inc
 
 * ready load
 xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,17 +32,42 @@ cout3  IOUT3  0      2p
 rout3  IOUT3  NOUT3  1k
 vout3  NOUT3  0      0.9
 
+* Gear integration, since trapezoidal ringing on the trim latches' enable
+* flipped a latch within one time step as it closed
+.options method=gear
+
 .control
 save vdd ready vout0#branch vout1#branch vout2#branch vout3#branch
++    xdut.xdac.q0 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q6
 tran 10n 80u 0 20n
 
-* settled outputs
+* settled outputs, and each referred to code 0 by the DAC's nominal ratio
+* (128 + code) / 128
 foreach k 0 1 2 3
   let sink = 0
   meas tran sink avg vout{$k}#branch from=75u to=80u
   let iout_ua = -sink * 1e6
+  let iout_code0_ua = iout_ua * 128 / (128 + applied_code)
   echo "iout_ua = $&iout_ua"
+  echo "iout_code0_ua = $&iout_code0_ua"
 end
+
+* code held by the trim latches once the supply is up
+let latch_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  let level = v(xdut.xdac.q{$bit})
+  if level[length(level) - 1] > 0.5 * v(vdd)[length(level) - 1]
+    let latch_code = latch_code + weight
+  end
+  let weight = 2 * weight
+end
+if latch_code > 63
+  let latch_code = latch_code - 128
+end
+let code_error = abs(latch_code - applied_code)
+echo "latch_code = $&latch_code"
+echo "code_error = $&code_error"
 
 * READY while the supply is below its range, without a limit
 let below = v(vdd) lt 1.6

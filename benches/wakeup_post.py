@@ -9,11 +9,12 @@ import sys
 
 import numpy as np
 
-COLUMNS       = ("time", "en", "ready", "iout0", "iout1", "iout2", "iout3")
-OUTPUTS       = COLUMNS[3:]
+COLUMNS       = ("time", "en", "ready", "trim6", "iout0", "iout1", "iout2", "iout3")
+OUTPUTS       = COLUMNS[4:]
 FINAL_WINDOW  = 0.2e-6
 SETTLE_BAND   = 0.01
 LONG_PHASE    = 10e-6
+BEFORE_WRITE  = 1e-6
 ALIVE_MIN     = 1e-6
 ALIVE_MAX     = 100e-6
 DEAD_US       = 1000.0
@@ -187,6 +188,32 @@ def ready_error(record, level, start, end):
     return worst
 
 
+def trim_write(record, level, phases):
+    """Largest move of any output after the first TRIM edge inside an on-phase, in % of its value before.
+
+    The value before is the mean over BEFORE_WRITE up to the edge, and the
+    move is read up to the end of that on-phase. A record with no such edge
+    has no write to judge.
+    """
+    time = record["time"]
+    edges = sorted(crossings(time, record["trim6"], level, rising=True)
+                   + crossings(time, record["trim6"], level, rising=False))
+    for start, end in phases:
+        inside = [edge for edge in edges if start + BEFORE_WRITE < edge < end]
+        if not inside:
+            continue
+        edge = inside[0]
+        after = (time > edge) & (time < end)
+        worst = 0.0
+        for name in OUTPUTS:
+            before = window_mean(time, record[name], edge - BEFORE_WRITE, edge)
+            if not ALIVE_MIN <= before <= ALIVE_MAX:
+                return DEAD_PCT
+            worst = max(worst, float(np.max(np.abs(record[name][after] - before))) / before * 100)
+        return worst
+    raise RecordError("no TRIM write while EN is high")
+
+
 # ------------------------------------------------------------------------------
 # Figures of the record
 # ------------------------------------------------------------------------------
@@ -211,6 +238,7 @@ def figures(record, vdd):
     result["overshoot_pct"] = overshoot(record, *phases[0])
     result["ready_error_pct"] = max(ready_error(record, level, start, end)
                                     for start, end in phases)
+    result["trim_write_pct"] = trim_write(record, level, phases)
     return result
 
 
@@ -244,7 +272,7 @@ def main(argv):
         return 1
 
     for name in ("settle_us", "ready_us", "settle_repulse_us", "ready_repulse_us",
-                 "ready_error_pct", "overshoot_pct"):
+                 "ready_error_pct", "overshoot_pct", "trim_write_pct"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

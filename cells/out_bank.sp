@@ -2,7 +2,7 @@
 * out_bank.sp  Four cascoded 10 uA sink mirrors
 * ------------------------------------------------------------------------------
 
-.subckt out_bank VDD VSS ENB NGATE NCASC IOUT0 IOUT1 IOUT2 IOUT3
+.subckt out_bank VDD VSS ENB NGATE NCASC XREF IOUT0 IOUT1 IOUT2 IOUT3
 
 * Every branch is four copies of one sink unit (2.5 uA, 7.9/8.6, Vov near
 * 0.15 V) under four copies of one cascode unit (2.8/1, W/L three times the
@@ -10,8 +10,8 @@
 * needs, because the error of the diode-to-output ratio is common to the
 * outputs and adds to the core's in the absolute current. The cascode unit
 * is kept small so that NCASC charges as fast as NGATE at wake-up. The
-* core's IBANK and ICASC currents enter at NGATE and NCASC, the diode nodes.
-* VDD is not used in this block.
+* core's base units and the trim DAC's current enter at NGATE, ICASC at
+* NCASC. VDD is not used in this block.
 
 * ------------------------------------------------------------------------------
 * Reference branch

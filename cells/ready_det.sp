@@ -2,8 +2,7 @@
 * ready_det.sp  Lagged replica comparator and Schmitt output
 * ------------------------------------------------------------------------------
 
-* The comparator node CMP is the ITHR pin of the top level.
-.subckt ready_det VDD VSS ENI ENB CMP NGATE NCASC READY
+.subckt ready_det VDD VSS ENI ENB NGATE NCASC READY
 
 * ------------------------------------------------------------------------------
 * Replica gate lag
@@ -19,6 +18,24 @@ xclag  VSS   RG  VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=13 ad=1.885 as=1.885 pd
 
 * Every wake-up restarts the delay from zero.
 xmrst  RG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1.0 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* ------------------------------------------------------------------------------
+* Threshold
+* ------------------------------------------------------------------------------
+
+* An unlagged copy of one sink unit, so that the threshold follows the
+* trimmed reference at every code.
+xmthc  TD  NCASC XT  VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmths  XT  NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
+
+* The output is 10% narrower than the diode in the same bin, so ITHR is
+* 0.90 of the copy. 2 um long keeps TD above 0.5 V at ss_cold, and 40 um2
+* of gate keeps the ratio's sigma near 2% against READY's 10% margin.
+xmtd   TD  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmto   CMP TD    VDD VDD sky130_fd_pr__pfet_01v8 w=18  l=2   ad=5.22  as=5.22  pd=36.58 ps=36.58
+
+* holds the threshold off while EN is low
+xmtu   TD  ENI   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Replica
@@ -50,5 +67,6 @@ xmn3   SN    READY VDD VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203
 * estimated routing, removed once drawn
 cw_rg    RG    VSS 10f
 cw_cmp   CMP   VSS 20f
+cw_td    TD    VSS 10f
 cw_ready READY VSS 20f
 .ends ready_det

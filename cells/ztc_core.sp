@@ -2,7 +2,7 @@
 * ztc_core.sp  ZTC loop, pfet mirror, string and start-up
 * ------------------------------------------------------------------------------
 
-.subckt ztc_core VDD VSS ENI ENB IBANK ICASC ITHR
+.subckt ztc_core VDD VSS ENI ENB IBASE ISEG0 ISEG1 ISEG2 ISEG3 ICASC SUG
 
 * ------------------------------------------------------------------------------
 * ZTC devices
@@ -111,31 +111,34 @@ xrpt4  VDD  PST4 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpt4  PXT4 PIN  PST4 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmct4  T    PCB  PXT4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output bank, four units
+* output bank, two units straight into the bank's reference and two
+* segments for the trim DAC, so that code 0 takes the same four units
+* outer pair to the base, inner pair as segments, each pair about the centre
 xrpb1  VDD  PSB1 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb1  PXB1 PIN  PSB1 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
-xmcb1  IBANK PCB PXB1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb1  IBASE PCB PXB1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb2  VDD  PSB2 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb2  PXB2 PIN  PSB2 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
-xmcb2  IBANK PCB PXB2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb2  ISEG0 PCB PXB2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb3  VDD  PSB3 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb3  PXB3 PIN  PSB3 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
-xmcb3  IBANK PCB PXB3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb3  ISEG1 PCB PXB3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb4  VDD  PSB4 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb4  PXB4 PIN  PSB4 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
-xmcb4  IBANK PCB PXB4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb4  IBASE PCB PXB4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* upper trim segments, used only at codes above -32 and 0
+xrpb5  VDD  PSB5 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb5  PXB5 PIN  PSB5 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmcb5  ISEG2 PCB PXB5 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpb6  VDD  PSB6 VSS sky130_fd_pr__res_high_po_0p69 l=100
+xmpb6  PXB6 PIN  PSB6 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmcb6  ISEG3 PCB PXB6 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bank cascode bias, one unit
 xrpc   VDD  PSC  VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpc   PXC  PIN  PSC  VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcc   ICASC PCB PXC  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* ready threshold
-* 10% narrower than the unit, still in its bin, on a resistor 10% higher,
-* so 0.90 of a unit
-xrpr   VDD  PSR  VSS sky130_fd_pr__res_high_po_0p69 l=111.2
-xmpr   PXR  PIN  PSR  VDD sky130_fd_pr__pfet_01v8 w=64.8 l=0.35 ad=18.79 as=18.79 pd=130.18 ps=130.18
-xmcr   ITHR PCB  PXR  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Start-up

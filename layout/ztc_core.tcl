@@ -31,8 +31,6 @@ set devices {
              xmcd    pfet   8     1     PXD    PCB    D
              xmpc    pfet   72    0.35  PXC    PIN    PSC
              xmcc    pfet   8     1     PXC    PCB    ICASC
-             xmpr    pfet   64.8  0.35  PXR    PIN    PSR
-             xmcr    pfet   8     1     PXR    PCB    ITHR
              xmsn    nfet   1.2   4.5   X      D      SSN
              xmsp    pfet   0.42  12    X      ENB    VDD
              xmsd    nfet   0.42  0.5   X      ENB    VSS
@@ -50,13 +48,17 @@ set devices {
              xmpt4   pfet   72    0.35  PXT4   PIN    PST4
              xmct4   pfet   8     1     PXT4   PCB    T
              xmpb1   pfet   72    0.35  PXB1   PIN    PSB1
-             xmcb1   pfet   8     1     PXB1   PCB    IBANK
+             xmcb1   pfet   8     1     PXB1   PCB    IBASE
              xmpb2   pfet   72    0.35  PXB2   PIN    PSB2
-             xmcb2   pfet   8     1     PXB2   PCB    IBANK
+             xmcb2   pfet   8     1     PXB2   PCB    ISEG0
              xmpb3   pfet   72    0.35  PXB3   PIN    PSB3
-             xmcb3   pfet   8     1     PXB3   PCB    IBANK
+             xmcb3   pfet   8     1     PXB3   PCB    ISEG1
              xmpb4   pfet   72    0.35  PXB4   PIN    PSB4
-             xmcb4   pfet   8     1     PXB4   PCB    IBANK
+             xmcb4   pfet   8     1     PXB4   PCB    IBASE
+             xmpb5   pfet   72    0.35  PXB5   PIN    PSB5
+             xmcb5   pfet   8     1     PXB5   PCB    ISEG2
+             xmpb6   pfet   72    0.35  PXB6   PIN    PSB6
+             xmcb6   pfet   8     1     PXB6   PCB    ISEG3
              dmirror pfet   72    0.35  VDD    VDD    VDD
              dcasc   pfet   8     1     VDD    VDD    VDD
              dztc    nfet   1.2   16    VSS    VSS    VSS
@@ -72,7 +74,6 @@ set resistors {
              xrpd    0p69   0.69  100    VDD    PSD
              xrpc    0p69   0.69  100    VDD    PSC
              xrcb    0p69   0.69  100    VDD    PSCB
-             xrpr    0p69   0.69  111.2  VDD    PSR
              xrpt1   0p69   0.69  100    VDD    PST1
              xrpt2   0p69   0.69  100    VDD    PST2
              xrpt3   0p69   0.69  100    VDD    PST3
@@ -81,6 +82,8 @@ set resistors {
              xrpb2   0p69   0.69  100    VDD    PSB2
              xrpb3   0p69   0.69  100    VDD    PSB3
              xrpb4   0p69   0.69  100    VDD    PSB4
+             xrpb5   0p69   0.69  100    VDD    PSB5
+             xrpb6   0p69   0.69  100    VDD    PSB6
 }
 foreach {name model w l top bottom} $resistors {
     set resistor($name) [list $model $w $l $top $bottom]
@@ -111,28 +114,29 @@ for {set k 1} {$k <= $low_count} {incr k} {
 # end. xrcb only biases the cascode gates and takes the spare place at the
 # right end.
 #
-# xmpr and its longer resistor xrpr stand apart because they only set READY's
-# threshold, whose 10% margin is far wider than the row's gradient.
+# The upper trim segments xmpb5 and xmpb6 stand apart at the right end, with
+# their own resistor array and cascodes. Their match to the other units only
+# sets the top of the trim range, which the trim search takes up.
 # The start-up devices stay together beside them. With the injector, its
 # pull-up and inverter moved to the string row, the wire on X and SUG
 # delayed the injector's release, and the extracted wake-up overshot by 5%
 # at ff_hot instead of 1.3%.
 
-set mirror {dmirror xmpc xmpt1 xmpb1 xmpt2 xmpb2 xmpi xmpd xmpb3 xmpt3 xmpb4 xmpt4 dmirror | xmpr}
+set mirror {dmirror xmpc xmpt1 xmpb1 xmpt2 xmpb2 xmpi xmpd xmpb3 xmpt3 xmpb4 xmpt4 dmirror | xmpb5 xmpb6}
 set degeneration {xrpc xrpt1 xrpb1 xrpt2 xrpb2 xrpi xrpd xrpb3 xrpt3 xrpb4 xrpt4 xrcb}
-set cascode {dcasc xmcc xmct1 xmcb1 xmct2 xmcb2 xmci xmcd xmcb3 xmct3 xmcb4 xmct4 dcasc | xmcr}
+set cascode {dcasc xmcc xmct1 xmcb1 xmct2 xmcb2 xmci xmcd xmcb3 xmct3 xmcb4 xmct4 dcasc | xmcb5 xmcb6}
 set ztc {dztc xmhi}
 for {set k 1} {$k <= $low_count} {incr k} {lappend ztc xmlo$k}
 lappend ztc dztc
 
 set rows [list \
-    down [list [list group $mirror] [list bank xrpr 0] [list bank $degeneration 1] \
+    down [list [list group $mirror] [list bank {xrpb5 xrpb6} 1] [list bank $degeneration 1] \
                xmsp xmip xmsu xmepg xmsn xmsd xmin xmend] \
     up   [list [list group $cascode] xmpb xcd1 xcd2] \
     down [list [list group $ztc] xmf xmfb] \
     up   [list string [list rf SF] [list rf SFB] [list rf SSN] xcd3]]
 
-set ports  {VDD VSS ENI ENB IBANK ICASC ITHR}
+set ports  {VDD VSS ENI ENB IBASE ISEG0 ISEG1 ISEG2 ISEG3 ICASC SUG}
 set probes {D T PIN PCB}
 
 # ------------------------------------------------------------------------------

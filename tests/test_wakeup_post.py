@@ -20,6 +20,7 @@ STEP   = 10e-9
 EDGE   = 2e-9
 END    = 45e-6
 PHASES = ((1e-6, 21e-6), (24e-6, 25e-6), (25.3e-6, END))
+WRITE_AT = 12e-6
 
 
 # ------------------------------------------------------------------------------
@@ -40,8 +41,13 @@ def ramp(time, centre):
     return np.clip((time - centre) / EDGE + 0.5, 0, 1)
 
 
-def build(outputs=None, ready=(8e-6, None, 8e-6), ready_low=(), ready_high=VDD):
-    """outputs[phase][k] is an Output, ready[phase] the READY delay from EN or None."""
+def build(outputs=None, ready=(8e-6, None, 8e-6), ready_low=(), ready_high=VDD,
+          write_at=WRITE_AT, moves=(0, 0, 0, 0)):
+    """outputs[phase][k] is an Output, ready[phase] the READY delay from EN or None.
+
+    TRIM6 flips at write_at (never when None), and from then on output k is
+    scaled by 1 + moves[k].
+    """
     if outputs is None:
         outputs = [[Output() for _ in range(4)] for _ in PHASES]
     edges = []
@@ -50,6 +56,8 @@ def build(outputs=None, ready=(8e-6, None, 8e-6), ready_low=(), ready_high=VDD):
         if ready[phase] is not None:
             edges.append(start + ready[phase])
     edges += list(ready_low)
+    if write_at is not None:
+        edges.append(write_at)
     points = [t + offset for t in edges for offset in (-EDGE / 2, 0, EDGE / 2)]
     time = np.unique(np.concatenate((np.arange(0, END + STEP / 2, STEP), points)))
     time = time[time <= END]
@@ -67,13 +75,18 @@ def build(outputs=None, ready=(8e-6, None, 8e-6), ready_low=(), ready_high=VDD):
     for t in ready_low:
         fall = min(end for _, end in PHASES if end > t)
         up -= ramp(time, t) - ramp(time, fall)
+    trim = np.zeros_like(time)
+    if write_at is not None:
+        trim = ramp(time, write_at)
+        for k in range(4):
+            currents[k] = currents[k] * (1 + moves[k] * (time > write_at))
     return {"time": time, "en": VDD * en, "ready": ready_high * np.clip(up, 0, 1),
-            "iout0": currents[0], "iout1": currents[1], "iout2": currents[2],
-            "iout3": currents[3]}
+            "trim6": VDD * trim, "iout0": currents[0], "iout1": currents[1],
+            "iout2": currents[2], "iout3": currents[3]}
 
 
 def write(record, folder):
-    names = ("time", "en", "ready", "iout0", "iout1", "iout2", "iout3")
+    names = ("time", "en", "ready", "trim6", "iout0", "iout1", "iout2", "iout3")
     table = np.column_stack([record[name] for name in names])
     path = folder / "wakeup.dat"
     np.savetxt(path, table, fmt="%.8e", header=" ".join(names), comments=" ")
@@ -246,6 +259,36 @@ def test_ready_with_dead_outputs_fails(tmp_path):
     values = measure(tmp_path, build(phases_of(dead, short=dead, last=dead)))
     assert values["ready_error_pct"] == 100
     assert values["settle_us"] == 1000
+
+
+# ------------------------------------------------------------------------------
+# TRIM write
+# ------------------------------------------------------------------------------
+
+def test_trim_write_without_move(tmp_path):
+    assert measure(tmp_path, build())["trim_write_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("moves, worst", [((0.005, 0, 0, -0.002), 0.5),
+                                          ((-0.002, 0, 0, 0.005), 0.5),
+                                          ((0, -0.003, 0.001, 0), 0.3)])
+def test_trim_write_picks_largest_move(tmp_path, moves, worst):
+    values = measure(tmp_path, build(moves=moves))
+    assert values["trim_write_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_trim_write_missing_fails(tmp_path):
+    write(build(write_at=None), tmp_path)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "no TRIM write" in result.stderr
+
+
+def test_trim_write_with_en_low_fails(tmp_path):
+    write(build(write_at=22.5e-6), tmp_path)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "no TRIM write" in result.stderr
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 CONFIG     := signoff/ztcbias.toml
 CONFIGS    := $(wildcard signoff/*.toml)
 LIMITS     := $(wildcard signoff/*.limits.toml)
-BENCHES    := function drift regulation quiescent powerdown wakeup stability startup mismatch
+BENCHES    := function drift regulation quiescent powerdown wakeup stability startup mismatch trim
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

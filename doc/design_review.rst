@@ -175,7 +175,7 @@ failure notes give every attempt behind rows 10 to 12 and 14.
 The finished macro was reviewed from its netlists and waveforms, with a
 30-sample mismatch run at the two extreme corners. The rows below are the
 findings that bear on the untrimmed macro. The findings on the trim DAC
-belong to the DAC's own work. The failure notes 1.14 and 1.15 give every
+are given in section 4. The failure notes 1.14 and 1.15 give every
 attempt.
 
 .. list-table::
@@ -216,6 +216,86 @@ attempt.
      - The code at which the mismatch rows hold the current was not stated.
      - minor
      - The rows hold the untrimmed current, where the specification judges
-       it. Once the trim DAC is built that is code 0, and the DAC's own
-       error at code 0 counts against the same rows.
+       it, which is code 0 of the trim DAC. Code 0 takes the same four
+       mirror units as the macro before the DAC, so the DAC's own error
+       there is the leakage of its open switches.
      - iout_low_mc and iout_high_mc
+
+=========================
+4 Review of the trim plan
+=========================
+
+The trim plan was reviewed from the specification and the built cells, by
+hand calculation. The rows below are its findings with the fix that the
+built DAC carries and the rows that hold it. The failure notes 1.18 to 1.23
+give what was met while building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Only one planted fault is in a circuit, since string_unit_on_d
+       patches the core's layout, and none moves a figure of the model
+       from a circuit.
+     - moderate
+     - A fault in the DAC's netlist, one finger of bit 4 drawn on bit 3,
+       which the model's weights take up from the DAC's block run.
+     - the faults trim_finger_on_bit3 (trim_step_min) and
+       trim_finger_on_bit3_model (model_step_min)
+   * - 19
+     - Mirror units switched in and out by their gates would add about
+       13 pF to the mirror's gate and make the loop depend on the code.
+     - serious
+     - Fixed copies of the core current, steered at their drains. The core
+       feeds two base units to NGATE and four segment units to the DAC at
+       every code, and a segment goes to NGATE, to the fine divider or to a
+       dump diode near NGATE's voltage.
+     - stability_trim, startup_trim and wakeup_trim at codes -64 and +63
+       at every corner
+   * - 20
+     - A TRIM write while EN is high moves the outputs while the lagged
+       replica keeps READY high.
+     - serious
+     - Seven transparent latches of 1 um devices, open only while EN is
+       low or the start-up injector is on.
+     - trim_write at every corner (0.1% or less), ready_early_trim at
+       codes -64 and +63; trim_reload shows the written code loaded by the
+       next EN cycle
+   * - 21
+     - A search aiming at 10.0 uA leaves the trimmed window at 9.46 uA at
+       ff_rhigh.
+     - serious
+     - One aim of 10.1 uA for every part, given in the datasheet, and the
+       window's margin printed by the trim bench.
+     - trim_window_low and trim_window_high at every corner and in 30
+       samples at tt, ff_rhigh and ss_rlow
+   * - 22
+     - The major carry, a 32-step weight of one unit against the rest, breaks
+       the step rows in about one sample in eight.
+     - minor
+     - The segment that feeds the fine divider is the next one to go whole
+       to NGATE, so every carry is one finger of 32, whatever the segments'
+       mismatch.
+     - trim_step_max and trim_step_min at every corner and in 30 samples
+   * - 23
+     - On a supply ramp with EN tied high, latches opened by EN alone keep
+       their power-up code.
+     - serious
+     - The latches are also open while the start-up injector is on, so they
+       load the pins until the loop starts.
+     - startup_code at codes -64, 0 and +63 at every corner, and
+       startup_code_mismatch in 30 samples
+   * - 24
+     - Six bits cannot reach 10.1 uA from the lowest ff_rhigh sample with two
+       codes spare and keep the step under 1.5% in every sample.
+     - serious
+     - Seven bits, a step of 1/128 of the code-0 current (0.78%) and a
+       range of 0.50 to 1.49 of it.
+     - trim_margin, trim_step_max and trim_step_min in 30 samples
+

@@ -552,3 +552,82 @@ coming down met the stub of another net coming up at nearly the same place.
 The router now orders the tracks that two rows share so that such stubs
 never overlap, and stops with an error where no order exists. The core then
 passed DRC and LVS.
+
+1.18 Fractions from series stacks and an M-2M ladder
+====================================================
+
+The trim DAC was first planned with an M-2M ladder of one pfet unit to
+divide a segment into 1/2 to 1/32. In the kit's models a stack of two pfets
+of 4/8 or 4/10 um carried 4% less than one device of twice the length,
+and as much as 21% less in weak inversion, while nfets held 0.2% only with
+the source at VSS in strong inversion and missed by up to 17% elsewhere. A
+5-bit pfet ladder fed with 2.5 uA split its first node 0.513 to 0.487 and
+its last legs up to 6% off (4/8 um), or 25% off in weak inversion (20/4 um),
+which put the step at the ladder's carry at 1.4% against the 1.5% limit
+before any mismatch. The divider is instead 32 equal fingers in parallel on
+one source node, 16, 8, 4, 2 and 1 of them for the five fine bits, which
+split by count to 0.05% in the same models.
+
+1.19 Fine current lost below the bank's reference cascode
+=========================================================
+
+The fingers' current was first steered into XREF, the drain of the bank's
+reference diode, where the fingers had room to stay saturated. The steps
+came out at 1.1 to 2.1% of the code-0 current at tt against 0.78%, and the
+step at code 0 was negative. Current that enters below the reference
+cascode lowers the cascode's own current, XREF rises by about 13 mV, and the
+diode, which runs just above its saturation voltage, then carries more for
+the same gate voltage, so the outputs lost about 4% of the fine current. The
+fine current now enters NGATE with the segments, and the fingers' gates
+were moved up to hold their common source far enough above NGATE (1.20).
+
+1.20 Finger gates on the core's cascode gate
+============================================
+
+With the fingers' gates on the core's cascode gate PCB, which tracks the
+segments' compliance at every corner, the wake-up at ff_hot overshot by
+25.6% at code 0 and 34.8% at code +63 on the extracted core (0.5% before).
+The 32 finger gates added several pF to PCB, whose only driver is a
+2.4 uA diode, so the mirror's cascodes turned on late while the units'
+drains charged, and the charge came out as a current spike. With the gates
+on XREF, a low-impedance node of the bank, the overshoot at ff_hot is 0.5%.
+XREF left the fingers only 0.10 to 0.17 V at ff_rhigh and the smallest step
+there fell to 0.63%, with a ratio drift of 0.19% at the range's ends. Longer
+and narrower fingers (1/20 instead of 2/12) and wider fine switches (6/0.5)
+raised the smallest step to 0.75% and cut the ratio drift to 0.05% at
+ff_rhigh (trim bench, ff_rhigh at 27 C).
+
+1.21 Trim latch flipped as it closed
+====================================
+
+At ff_hot the first wake-up at code -64 ran at code -1. The latch enable
+falls within about 10 ns once the start-up injector lets go, and under the
+trapezoidal rule its node rang by 0.1 V around the supply. In the step in
+which it fell, six of the seven storage nodes jumped to the other state,
+with their inputs and outputs both low. The same record under Gear's method
+holds every bit. Every transient deck of the macro now integrates by
+Gear's method.
+
+1.22 Trim search too slow in DC
+===============================
+
+In the sign-off's HSPICE mode every point of a DC sweep of the macro starts
+from a new operating point with gmin stepping, about 0.5 s each, so a sweep
+of 128 codes took two minutes a run. A .nodeset on the latch nodes, with
+the latches closed, landed in the state that it named in four of six codes
+and in the wrong state or halfway in the rest. The search now holds the
+latches' enable high, so that the code reaches the DAC from the pins, and
+steps the code as a staircase in a transient, one code every 4 us, which
+carries the solution over. It takes 8 s for 128 codes and agrees with a DC
+sweep within 0.001% of the current at tt. The temperature sweeps use 15 C
+steps and go to gmin stepping at once, which saves a third of their time.
+
+1.23 Slower wake-up with the trim's segments
+============================================
+
+The two segment units that the DAC adds to the mirror's gate lengthened M_F's
+discharge of that gate, so the wake-up at ss_cold and code 0 went from
+3.02 us to 3.15 us on the extracted core. At code -64 only the two base
+units charge NGATE, and the wake-up there takes 3.64 us at ss_cold, against
+5 us. Both stay inside the limit, so nothing was changed, and the stretch
+row wakeup_fast stays missed.

@@ -266,21 +266,25 @@ def fit_wake(time, current, start):
     return {"wake_tau": settle / SETTLE_POLES}
 
 
-def fit_ready_threshold(i_in, ready, i_final, vdd):
-    """Bank current at which READY rises on a rising sweep, over the final current."""
-    i_in, ready = np.asarray(i_in, dtype=float), np.asarray(ready, dtype=float)
-    require_points(i_in, 2, "the threshold sweep")
-    if np.any(np.diff(i_in) <= 0):
-        raise FitError("the threshold sweep does not rise")
-    if i_final <= 0:
-        raise FitError("the final bank current is not positive")
+def fit_ready_threshold(replica, copy, ready, vdd):
+    """Replica current over the unlagged copy's at which READY rises, on a sweep that lifts the replica.
+
+    Past the flip the replica is held by the comparator's load, so only the
+    points up to the first one with READY high are read.
+    """
+    replica, copy, ready = (np.asarray(values, dtype=float) for values in (replica, copy, ready))
+    require_points(ready, 2, "the threshold sweep")
+    if np.any(copy <= 0):
+        raise FitError("the threshold copy carries no current")
     high = np.nonzero(ready > vdd / 2)[0]
     if high.size == 0 or high[0] == 0:
         raise FitError("READY does not rise inside the threshold sweep")
     first = high[0]
+    ratio = replica / copy
+    if np.any(np.diff(ratio[:first + 1]) <= 0):
+        raise FitError("the replica does not rise through the threshold sweep")
     share = (vdd / 2 - ready[first - 1]) / (ready[first] - ready[first - 1])
-    flip = i_in[first - 1] + share * (i_in[first] - i_in[first - 1])
-    return {"ready_threshold": flip / i_final}
+    return {"ready_threshold": float(ratio[first - 1] + share * (ratio[first] - ratio[first - 1]))}
 
 
 def fit_ready_lag(time, ready, start, vdd, threshold):
@@ -307,6 +311,133 @@ def fit_supply_current(time, current, start, end):
     require_points(off, 2, "the supply current before enable")
     require_points(on, 2, "the supply current after wake-up")
     return {"supply_off": float(max(off.mean(), 0.0)), "supply_on": float(on.mean() - off.mean())}
+
+
+# ------------------------------------------------------------------------------
+# Trim DAC
+# ------------------------------------------------------------------------------
+
+CODE_LOW    = -64
+CODE_HIGH   = 63
+SEGMENTS    = 4
+FINGER_BITS = 5
+CORE_UNITS  = 6     # two base units and four segments
+
+# Each code of the DAC's block run brings in one more weight: the base alone,
+# each finger group on segment 0, segments 0 to 2 whole, and segment 3
+# through bit 4's group.
+TRIM_CODES = (-64, -63, -62, -60, -56, -48, -32, 0, 32, 48)
+
+TRIM_NOMINAL = {"trim_base": 2.0,
+                **{f"trim_segment{k}": 1.0 for k in range(SEGMENTS)},
+                **{f"trim_finger{bit}": 2 ** bit / 32 for bit in range(FINGER_BITS)}}
+
+
+def trim_fields(codes):
+    """Segment t and fine bits of each code, from u = code + 64 = 32 t + f."""
+    codes = np.atleast_1d(np.asarray(codes, dtype=float))
+    whole = np.round(codes)
+    if np.any(np.abs(codes - whole) > 1e-6) or np.any((whole < CODE_LOW) | (whole > CODE_HIGH)):
+        raise FitError(f"a trim code is no whole number from {CODE_LOW} to {CODE_HIGH}")
+    u = whole.astype(int) - CODE_LOW
+    return u // 32, [(u >> bit) & 1 for bit in range(FINGER_BITS)]
+
+
+def trim_units(params, codes):
+    """Reference current in mirror units: the base, segments below t whole and f's share of segment t."""
+    segment, bits = trim_fields(codes)
+    weights = np.array([params[f"trim_segment{k}"] for k in range(SEGMENTS)])
+    below = np.concatenate([[0.0], np.cumsum(weights)])[segment]
+    share = sum(bits[bit] * params[f"trim_finger{bit}"] for bit in range(FINGER_BITS))
+    return params["trim_base"] + below + share * weights[segment]
+
+
+def trim_ratio(params, codes):
+    """Reference current over its value at code 0."""
+    return trim_units(params, codes) / trim_units(params, 0)[0]
+
+
+def trim_codes(record):
+    """Whole codes of a trim record, each once, with every code of TRIM_CODES among them."""
+    codes = np.asarray(record["code"], dtype=float)
+    trim_fields(codes)
+    if len(set(np.round(codes))) < codes.size:
+        raise FitError("the trim record holds a code twice")
+    missing = [code for code in TRIM_CODES if not np.any(np.round(codes) == code)]
+    if missing:
+        raise FitError(f"the trim record lacks code {', '.join(map(str, missing))}")
+    return np.round(codes).astype(int)
+
+
+def fit_trim(record):
+    """Base, segment and finger weights of the DAC in mirror units.
+
+    RECORD holds code, ibase (the core's base into NGATE), idac (the DAC's
+    current into NGATE) and iseg0 to iseg3 (the core's segments into the
+    DAC). The unit is the mean of the core's six mirror outputs at code 0.
+    """
+    codes = trim_codes(record)
+    zero = int(np.nonzero(codes == 0)[0][0])
+    outputs = record["ibase"][zero] + sum(record[f"iseg{k}"][zero] for k in range(SEGMENTS))
+    unit = outputs / CORE_UNITS
+    if unit <= 0 or np.any(np.asarray(record["ibase"]) <= 0):
+        raise FitError("the core's mirror units carry no current")
+    base = float(np.mean(record["ibase"]) / unit)
+    names = ([f"trim_segment{k}" for k in range(SEGMENTS)]
+             + [f"trim_finger{bit}" for bit in range(FINGER_BITS)])
+    measured = np.asarray(record["idac"], dtype=float) / unit
+
+    def residual(vector):
+        params = dict(zip(names, vector), trim_base=0.0)
+        return trim_units(params, codes) - measured
+
+    first = [TRIM_NOMINAL[name] for name in names]
+    bounds = ([0.0] * len(names), [4.0] * SEGMENTS + [1.0] * FINGER_BITS)
+    result = least_squares(residual, first, bounds=bounds, max_nfev=2000)
+    if not result.success:
+        raise FitError(f"the trim weight fit did not converge: {result.message}")
+    return {"trim_base": base, **{name: float(value) for name, value in zip(names, result.x)}}
+
+
+def trim_fit_pct(params, record):
+    """Largest error of the fitted trim law against the block's own NGATE current, in %."""
+    codes = trim_codes(record)
+    total = np.asarray(record["ibase"], dtype=float) + np.asarray(record["idac"], dtype=float)
+    zero = int(np.nonzero(codes == 0)[0][0])
+    law = total[zero] * trim_ratio(params, codes)
+    return float(np.max(np.abs(law / total - 1)) * 100)
+
+
+def step_pct(codes, currents):
+    """Largest and smallest step between adjacent codes over every code, in % of the code-0 current."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.shape != currents.shape:
+        raise FitError("the code sweep's codes and currents differ in length")
+    trim_fields(codes)
+    order = np.argsort(codes)
+    codes, currents = np.round(codes[order]).astype(int), currents[order]
+    if not np.array_equal(codes, np.arange(CODE_LOW, CODE_HIGH + 1)):
+        raise FitError(f"the code sweep does not hold each code from {CODE_LOW} to {CODE_HIGH} once")
+    untrimmed = currents[-CODE_LOW]
+    if untrimmed <= 0:
+        raise FitError("no current at code 0")
+    steps = np.diff(currents) / untrimmed * 100
+    return float(steps.max()), float(steps.min())
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def error_pct(model, macro):
+    """Largest difference of any output at any point, in % of the transistors'."""
+    model, macro = np.asarray(model, dtype=float), np.asarray(macro, dtype=float)
+    if model.shape != macro.shape or model.size == 0:
+        raise FitError("the model's and the transistors' sweeps differ")
+    if np.any(macro <= 0):
+        raise FitError("the transistors sink no current")
+    return float(np.max(np.abs(model - macro) / macro) * 100)
 
 
 # ------------------------------------------------------------------------------

@@ -49,7 +49,8 @@ def deck(card, osdi):
 .include {card}
 vdd    VDD    0      1.8
 ren    VDD    EN     1k
-ndut   VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 {fit.MODEL_NAME}
+* untrimmed, every TRIM pin low
+ndut   VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 0 0 0 0 0 0 0 {fit.MODEL_NAME}
 rready READY  0      1meg
 vpin   PIN    0      0.9
 {outputs}

@@ -111,11 +111,11 @@ def test_continuation_lines_are_joined():
 
 def test_macro_text_holds_every_leaf_once(monkeypatch):
     monkeypatch.chdir(ROOT)
-    netlist = ".subckt ztc_core VDD VSS ENI ENB IBANK ICASC ITHR\n.ends ztc_core\n"
+    netlist = ".subckt ztc_core VDD VSS ENI ENB IBASE ISEG0 ISEG1 ISEG2 ISEG3 ICASC SUG\n.ends ztc_core\n"
     text = bench.macro_text(netlist)
     subckts = [line.split()[1].lower() for line in text.splitlines()
                if line.lower().startswith(".subckt")]
-    assert sorted(subckts) == ["en_buf", "out_bank", "ready_det", "ztc_core", "ztcbias"]
+    assert sorted(subckts) == ["en_buf", "out_bank", "ready_det", "trim_dac", "ztc_core", "ztcbias"]
     assert ".include" not in text.lower()
 
 

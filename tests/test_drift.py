@@ -230,10 +230,10 @@ def test_error_logs_fail():
 
 
 def test_top_subckt_includes_missing_leaves_only():
-    netlist = ".subckt ztc_core VDD VSS ENI ENB IBANK ICASC ITHR\n.ends ztc_core\n"
+    netlist = ".subckt ztc_core VDD VSS ENI ENB IBASE ISEG0 ISEG1 ISEG2 ISEG3 ICASC SUG\n.ends ztc_core\n"
     top = spice.top_subckt(netlist, ROOT / "cells" / "ztcbias.sp")
     includes = [line for line in top.splitlines() if line.startswith(".include")]
-    assert len(includes) == 3
+    assert len(includes) == 4
     assert all(Path(line.split()[1]).is_absolute() for line in includes)
     assert not any("ztc_core" in line for line in includes)
     assert ".subckt ztcbias" in top

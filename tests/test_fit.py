@@ -27,7 +27,8 @@ STRING = {"string_r0": 113.8e3, "string_tc1": 0.49e-3, "string_tc2": 1.17e-6}
 CORE   = {**DEVICE, **STRING, "tap_ratio": 0.5, "high_count": 2, "low_count": 3,
           "load_share": 0.5}
 
-CORE_COLUMNS = ["temp-sweep", "ibank", "icasc", "ithr", "v_top", "v_tap", "i_high", "i_low"]
+CORE_COLUMNS = ["temp-sweep", "ibank", "icasc", "v_top", "v_tap", "i_high", "i_low"]
+TRIM_COLUMNS = ["code", "ibase", "idac", "iseg0", "iseg1", "iseg2", "iseg3"]
 
 VDD     = 1.8
 EDGE    = 2e-6
@@ -347,28 +348,44 @@ def test_supply_current_needs_both_states():
 # READY
 # ------------------------------------------------------------------------------
 
-def threshold_sweep(share, ibank=9.6e-6):
-    # READY ramps over 2% of IBANK, so that it crosses VDD/2 between two samples on the ramp
-    i_in = np.arange(250, 601) * 0.002 * ibank
-    return i_in, VDD * np.clip((i_in / ibank - share) / 0.02 + 0.5, 0, 1)
+def threshold_sweep(share, copy=2.39e-6):
+    """A pull sweep in which the replica rises through SHARE of the copy and READY ramps over it.
+
+    Past the flip the comparator's load holds the replica near the
+    threshold, as in the circuit, and those points must not be read.
+    """
+    ratio = np.arange(390, 461) * 0.002
+    ready = VDD * np.clip((ratio - share) / 0.004 + 0.5, 0, 1)
+    held = np.where(ratio > share + 0.004, share + 0.004 + 0.1 * (ratio - share - 0.004), ratio)
+    return held * copy, np.full(ratio.size, copy), ready
 
 
-def test_ready_threshold_comes_back():
-    i_in, ready = threshold_sweep(0.905)
-    assert fit.fit_ready_threshold(i_in, ready, 9.6e-6, VDD)["ready_threshold"] == pytest.approx(
-        0.905, rel=1e-6)
+@pytest.mark.parametrize("share", [0.905, 0.853])
+def test_ready_threshold_comes_back(share):
+    replica, copy, ready = threshold_sweep(share)
+    assert fit.fit_ready_threshold(replica, copy, ready, VDD)["ready_threshold"] == pytest.approx(
+        share, rel=1e-9)
+
+
+def test_ready_threshold_is_a_share_of_the_copy():
+    # the copy halved with the replica: the same share
+    replica, copy, ready = threshold_sweep(0.905)
+    assert fit.fit_ready_threshold(replica / 2, copy / 2, ready, VDD)["ready_threshold"] == pytest.approx(
+        fit.fit_ready_threshold(replica, copy, ready, VDD)["ready_threshold"], rel=1e-9)
 
 
 def test_ready_threshold_faults_fail():
-    i_in, ready = threshold_sweep(0.905)
+    replica, copy, ready = threshold_sweep(0.905)
     with pytest.raises(fit.FitError, match="READY does not rise"):
-        fit.fit_ready_threshold(i_in, 0 * ready, 9.6e-6, VDD)
+        fit.fit_ready_threshold(replica, copy, 0 * ready, VDD)
     with pytest.raises(fit.FitError, match="READY does not rise"):
-        fit.fit_ready_threshold(i_in, VDD - ready, 9.6e-6, VDD)
-    with pytest.raises(fit.FitError, match="threshold sweep does not rise"):
-        fit.fit_ready_threshold(i_in[::-1], ready[::-1], 9.6e-6, VDD)
-    with pytest.raises(fit.FitError, match="final bank current is not positive"):
-        fit.fit_ready_threshold(i_in, ready, 0.0, VDD)
+        fit.fit_ready_threshold(replica, copy, VDD - ready, VDD)
+    with pytest.raises(fit.FitError, match="replica does not rise"):
+        fit.fit_ready_threshold(replica[::-1], copy, ready, VDD)
+    with pytest.raises(fit.FitError, match="copy carries no current"):
+        fit.fit_ready_threshold(replica, 0 * copy, ready, VDD)
+    with pytest.raises(fit.FitError, match="at least 2"):
+        fit.fit_ready_threshold(replica[:1], copy[:1], ready[:1], VDD)
 
 
 def lag_record(tau=READY, threshold=0.905):
@@ -395,6 +412,223 @@ def test_falling_ready_fails():
     time, ready = lag_record()
     with pytest.raises(fit.FitError, match="READY does not rise"):
         fit.fit_ready_lag(time, VDD - ready, EDGE, VDD, 0.905)
+
+
+# ------------------------------------------------------------------------------
+# Trim law
+# ------------------------------------------------------------------------------
+
+CODES = np.arange(-64, 64)
+
+# unequal weights, so that a swapped segment or finger group shows
+WEIGHTS = {"trim_base": 2.02, "trim_segment0": 1.1, "trim_segment1": 0.9, "trim_segment2": 1.05,
+           "trim_segment3": 0.95, "trim_finger4": 0.52, "trim_finger3": 0.24, "trim_finger2": 0.13,
+           "trim_finger1": 0.06, "trim_finger0": 0.033}
+
+
+@pytest.mark.parametrize("code, segment, fine", [
+    (-64, 0, 0), (-33, 0, 31), (-32, 1, 0), (-1, 1, 31), (0, 2, 0), (1, 2, 1), (32, 3, 0), (63, 3, 31),
+])
+def test_trim_fields(code, segment, fine):
+    segments, bits = fit.trim_fields([code])
+    assert segments[0] == segment
+    assert sum(bits[bit][0] << bit for bit in range(5)) == fine
+
+
+@pytest.mark.parametrize("code", [64, -65, 0.5])
+def test_trim_fields_refuse_a_code_outside_seven_bits(code):
+    with pytest.raises(fit.FitError, match="no whole number"):
+        fit.trim_fields([code])
+
+
+def test_nominal_trim_law_is_a_straight_line():
+    assert np.allclose(fit.trim_units(fit.TRIM_NOMINAL, CODES), 2 + (CODES + 64) / 32, rtol=0, atol=1e-12)
+    assert np.allclose(fit.trim_ratio(fit.TRIM_NOMINAL, CODES), 1 + CODES / 128, rtol=0, atol=1e-12)
+    assert fit.trim_ratio(fit.TRIM_NOMINAL, [-64, 63]) == pytest.approx([0.5, 1.4921875], rel=1e-12)
+
+
+@pytest.mark.parametrize("code, units", [
+    (-64, 2.02),                                  # the base alone
+    (-48, 2.02 + 1.1 * 0.52),                     # bit 4's fingers of segment 0
+    (-56, 2.02 + 1.1 * 0.24),                     # bit 3's fingers of segment 0
+    (-32, 2.02 + 1.1),                            # segment 0 whole
+    (-1, 2.02 + 1.1 + 0.9 * 0.983),               # all fingers of segment 1
+    (0, 2.02 + 1.1 + 0.9),                        # untrimmed
+    (33, 2.02 + 1.1 + 0.9 + 1.05 + 0.95 * 0.033),  # bit 0's finger of segment 3
+])
+def test_trim_law_takes_each_weight_in_its_place(code, units):
+    assert fit.trim_units(WEIGHTS, [code])[0] == pytest.approx(units, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Trim weights
+# ------------------------------------------------------------------------------
+
+def trim_record(weights, unit=1.6e-6, codes=fit.TRIM_CODES):
+    """A block record of the core and the DAC that meets WEIGHTS, six core outputs of one unit on average."""
+    codes = np.asarray(codes, dtype=float)
+    ibase = np.full(codes.size, weights["trim_base"] * unit)
+    record = {"code": codes, "ibase": ibase, "idac": fit.trim_units(weights, codes) * unit - ibase}
+    record.update({f"iseg{k}": np.full(codes.size, (6 - weights["trim_base"]) / 4 * unit)
+                   for k in range(4)})
+    return record
+
+
+def test_trim_weights_come_back():
+    fitted = fit.fit_trim(trim_record(WEIGHTS))
+    for name, value in WEIGHTS.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_trim_weights_are_in_units_of_the_core():
+    # The unit is the mean of the core's six outputs: halving every current keeps the weights,
+    # doubling the segments' own currents moves the unit.
+    record = trim_record(WEIGHTS)
+    halved = fit.fit_trim({name: values / 2 if name != "code" else values for name, values in record.items()})
+    assert halved["trim_segment0"] == pytest.approx(1.1, rel=1e-6)
+    record = dict(record, **{f"iseg{k}": 2 * record[f"iseg{k}"] for k in range(4)})
+    unit = (2.02 + 2 * (6 - 2.02)) / 6
+    fitted = fit.fit_trim(record)
+    assert fitted["trim_base"] == pytest.approx(2.02 / unit, rel=1e-6)
+    assert fitted["trim_segment1"] == pytest.approx(0.9 / unit, rel=1e-6)
+
+
+def test_moved_finger_comes_back_and_breaks_the_steps():
+    # one of bit 4's fingers drawn on bit 3's net
+    moved = dict(fit.TRIM_NOMINAL, trim_finger4=15 / 32, trim_finger3=9 / 32)
+    fitted = fit.fit_trim(trim_record(moved))
+    assert fitted["trim_finger4"] == pytest.approx(15 / 32, rel=1e-6)
+    assert fitted["trim_finger3"] == pytest.approx(9 / 32, rel=1e-6)
+    largest, smallest = fit.step_pct(CODES, fit.trim_ratio(fitted, CODES))
+
+    # f = 15 to 16 loses a finger, f = 7 to 8 gains two
+    assert smallest == pytest.approx(-100 / 128, rel=1e-6)
+    assert largest == pytest.approx(200 / 128, rel=1e-6)
+
+
+def test_trim_fit_error_is_the_largest_either_way():
+    record = trim_record(WEIGHTS)
+    total = record["ibase"] + record["idac"]
+    for first, last in ((0.003, -0.006), (0.006, -0.003)):
+        idac = np.array(record["idac"])
+        idac[2] += first * total[2]
+        idac[-1] += last * total[-1]
+        expected = max(abs(1 / (1 + first) - 1), abs(1 / (1 + last) - 1)) * 100
+        assert fit.trim_fit_pct(WEIGHTS, dict(record, idac=idac)) == pytest.approx(expected, rel=1e-6)
+    assert fit.trim_fit_pct(WEIGHTS, record) < 1e-9
+
+
+def test_trim_record_faults_fail():
+    record = trim_record(WEIGHTS)
+    short = {name: values[:-1] for name, values in record.items()}
+    with pytest.raises(fit.FitError, match="lacks code 48"):
+        fit.fit_trim(short)
+    twice = {name: np.append(values, values[0]) for name, values in record.items()}
+    with pytest.raises(fit.FitError, match="holds a code twice"):
+        fit.fit_trim(twice)
+    with pytest.raises(fit.FitError, match="no whole number"):
+        fit.fit_trim(dict(record, code=record["code"] + 0.5))
+    with pytest.raises(fit.FitError, match="carry no current"):
+        fit.fit_trim(dict(record, ibase=0 * record["ibase"]))
+
+
+def test_recorded_trim_at_tt():
+    record = fit.load(CASES / "model_trim_tt.txt", TRIM_COLUMNS)
+    fitted = fit.fit_trim(record)
+    for name, value in fit.TRIM_NOMINAL.items():
+        assert fitted[name] == pytest.approx(value, rel=0.02), name
+    assert fit.trim_fit_pct(fitted, record) < 0.05
+
+
+def test_recorded_trim_without_a_code_fails():
+    with pytest.raises(fit.FitError, match="lacks code 48"):
+        fit.fit_trim(fit.load(CASES / "model_trim_no_48.txt", TRIM_COLUMNS))
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def test_steps_of_the_nominal_law():
+    assert fit.step_pct(CODES, 9.6e-6 * (1 + CODES / 128)) == pytest.approx((100 / 128, 100 / 128), rel=1e-9)
+
+
+@pytest.mark.parametrize("wide, narrow", [(10, 70), (70, 10)])
+def test_steps_pick_the_largest_and_smallest(wide, narrow):
+    steps = np.full(127, 1.0)
+    steps[wide] = 1.5
+    steps[narrow] = 0.25
+    current = np.concatenate([[100.0], 100 + np.cumsum(steps)])
+    untrimmed = current[64]
+    assert fit.step_pct(CODES, current) == pytest.approx((150 / untrimmed, 25 / untrimmed), rel=1e-9)
+
+
+def test_falling_step_is_negative():
+    current = 9.6e-6 * (1 + CODES / 128)
+    current[CODES == 16] -= 2 * 9.6e-6 / 128
+    largest, smallest = fit.step_pct(CODES, current)
+    assert smallest == pytest.approx(-100 / 128, rel=1e-6)
+    assert largest == pytest.approx(300 / 128, rel=1e-6)
+
+
+def test_steps_of_a_shuffled_sweep():
+    order = np.random.default_rng(7).permutation(CODES.size)
+    current = 9.6e-6 * (1 + CODES / 128 + 0.001 * np.sin(CODES))
+    assert fit.step_pct(CODES[order], current[order]) == pytest.approx(fit.step_pct(CODES, current),
+                                                                       rel=1e-12)
+
+
+def test_step_sweep_faults_fail():
+    current = 9.6e-6 * (1 + CODES / 128)
+    with pytest.raises(fit.FitError, match="each code from -64 to 63 once"):
+        fit.step_pct(CODES[:-1], current[:-1])
+    with pytest.raises(fit.FitError, match="each code from -64 to 63 once"):
+        fit.step_pct(np.where(CODES == 5, 4, CODES), current)
+    with pytest.raises(fit.FitError, match="differ in length"):
+        fit.step_pct(CODES, current[:-1])
+    with pytest.raises(fit.FitError, match="no current at code 0"):
+        fit.step_pct(CODES, current - current[64])
+
+
+def test_recorded_steps_at_tt():
+    codes = fit.load(CASES / "model_codes_tt.txt", ["v-sweep", "iout0"])
+    largest, smallest = fit.step_pct(codes["v-sweep"], codes["iout0"])
+    assert 0.6 < smallest <= largest < 0.9
+
+
+def test_recorded_steps_cut_short_fail():
+    codes = fit.load(CASES / "model_codes_short.txt", ["v-sweep", "iout0"])
+    with pytest.raises(fit.FitError, match="each code from -64 to 63 once"):
+        fit.step_pct(codes["v-sweep"], codes["iout0"])
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last", [(0.004, -0.007), (0.007, -0.004)])
+def test_error_is_the_largest_either_way(first, last):
+    macro = np.full((4, 12), 9.6e-6)
+    model = np.array(macro)
+    model[1, 2] *= 1 + first
+    model[3, 11] *= 1 + last
+    assert fit.error_pct(model, macro) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_error_is_over_the_transistors():
+    macro = np.full(5, 8e-6)
+    assert fit.error_pct(macro * 1.01, macro) == pytest.approx(1.0, rel=1e-9)
+    assert fit.error_pct(macro / 2, macro) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_error_faults_fail():
+    macro = np.full((4, 12), 9.6e-6)
+    with pytest.raises(fit.FitError, match="sweeps differ"):
+        fit.error_pct(macro[:, :-1], macro)
+    with pytest.raises(fit.FitError, match="sweeps differ"):
+        fit.error_pct(macro[:, :0], macro[:, :0])
+    with pytest.raises(fit.FitError, match="sink no current"):
+        fit.error_pct(macro, -macro)
 
 
 # ------------------------------------------------------------------------------

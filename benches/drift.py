@@ -212,8 +212,9 @@ def deck(settings, netlist_path, top_path, high, gate, model):
 .param string_scale = 1
 
 * more iterations per sweep point, so that no point falls back to a
-* transient operating point
-.options itl2=200
+* transient operating point, and gmin stepping straight away, since every
+* point starts anew in the sign-off's HSPICE mode
+.options itl2=200 noopiter
 
 {spice.surroundings('{vdd}', spice.trim_code())}
 .control

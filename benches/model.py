@@ -30,7 +30,7 @@ ENABLE_AT   = 2e-6
 WAKE_END    = 22e-6
 READY_END   = 40e-6
 SWEEP       = "-40 125 5"
-TRIM_SWEEP  = "-40 125 15"
+TRIM_SWEEP  = "27 27 1"
 STEP_TEMP   = 27
 STEP_VDD    = 1.8
 
@@ -310,7 +310,7 @@ vcasc  ICASC  NCASC  0
 
 * A closed latch has two DC solutions, so the latches are held open and
 * take the code from the pins.
-bopen  xdac.open 0 v = v(VDD)
+vopen  xdac.open 0 {{vdd}}
 
 * code by step of the selector
 vselect SELECT 0     0
@@ -444,7 +444,11 @@ def output_branches():
 
 
 def compared_codes_control(side):
-    """Code 0 over SWEEP into SIDE.txt, the other compared codes over TRIM_SWEEP into SIDE_code_N.txt."""
+    """Code 0 over SWEEP into SIDE.txt, the other compared codes at 27 C into SIDE_code_N.txt.
+
+    Each DC point of the macro costs a new operating point in the sign-off's
+    HSPICE mode, so the other codes are compared at the trim temperature only.
+    """
     lines = [
         f"save {output_branches()}",
         f"dc temp {SWEEP}",
@@ -471,6 +475,9 @@ def macro_deck(settings, netlist_path, top_path):
 .options itl2=200
 
 {coded(spice.surroundings('{vdd}'))}
+* gmin stepping straight away, since every sweep point starts anew
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

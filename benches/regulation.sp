@@ -16,8 +16,10 @@ xdut VDD 0 EN READY IOUT0 IOUT1 IOUT2 IOUT3 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 
 
 * trim latches held open
 * A closed latch has two DC solutions, so its enable is held high and the
-* code reaches the DAC straight from the pins.
-bopen  xdut.xdac.open 0 v = v(VDD)
+* code reaches the DAC straight from the pins. A plain source that follows
+* the supply sweep holds it, since a behavioural one is left out of source
+* stepping and sent some points to a transient operating point.
+vopen  xdut.xdac.open 0 {vdd}
 
 * ready load
 xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,6 +64,7 @@ let broken = 0
 foreach supply 1.6 1.7 1.8 1.9 2.0
   alter vdd dc = $supply
   alter ven dc = $supply
+  alter vopen dc = $supply
   dc vpin 0.5 $supply 0.05
 
   * the sweep as a table for the plots, one file per supply (pin_sweep_1.6.txt ...)

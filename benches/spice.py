@@ -151,7 +151,7 @@ def surroundings(enable, code=0, held_open=True):
             f"rtrim{bit} TDRV{bit}  TRIM{bit}  1k",
         ]
     if held_open:
-        lines += ["", "bopen  xdut.xdac.open 0 v = v(VDD)"]
+        lines += ["", "vopen  xdut.xdac.open 0      {vdd}"]
     lines += [
         "",
         "xloadp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",

@@ -112,7 +112,7 @@ set wr_vecnames
 * In the sign-off's HSPICE mode every point of a DC sweep starts from a new
 * operating point, near 0.5 s each, while the staircase carries the
 * solution from code to code. Each code is read 1 us before the next one,
-* where it agrees with a DC sweep within 0.001% of the current.
+* where it agrees with a DC sweep within 0.002% of the current.
 alter vdd dc = $&trim_vdd
 alter ven dc = $&trim_vdd
 option temp = 27
@@ -147,8 +147,8 @@ let searched_code = trim_code
 wrdata search.txt aim searched_code
 
 * trimmed window at the corner's supply, every output
-* 15 C steps, since the window's extremes move by far less than 0.01%
-* between them
+* 15 C steps, which missed the extremes of the drift bench's 5 C sweep by
+* under 0.01% at ff_rhigh and ss_rlow
 alter vdd dc = $&corner_vdd
 alter ven dc = $&corner_vdd
 alter vcode dc = $&trim_code
@@ -159,10 +159,11 @@ let iout2 = -vout2#branch
 let iout3 = -vout3#branch
 wrdata window.txt iout0 iout1 iout2 iout3
 
-* ratio to code 0 over temperature at both ends of the range
+* ratio to code 0 over temperature at both ends of the range, in 33 C
+* steps, since the ratio moves by hundredths of a percent over the range
 foreach code 0 -64 63
   alter vcode dc = $code
-  dc temp -40 125 15
+  dc temp -40 125 33
   let mean = -(vout0#branch + vout1#branch + vout2#branch + vout3#branch) / 4
   wrdata ratio_{$code}.txt mean
 end

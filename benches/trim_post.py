@@ -20,7 +20,8 @@ ALIVE_LOW   = 1e-6
 ALIVE_HIGH  = 100e-6
 WINDOW      = (9.5e-6, 10.5e-6)
 ENDS        = (-64, 63)
-TEMPS       = 12
+WINDOW_TEMPS = 12
+RATIO_TEMPS  = 6
 
 
 # ------------------------------------------------------------------------------
@@ -104,11 +105,11 @@ def ratio_drift(end, middle):
 # Main
 # ------------------------------------------------------------------------------
 
-def read_sweep(folder, name, columns):
+def read_sweep(folder, name, columns, temps):
     table = spice.read_table(Path(folder) / name)
     values = np.array([spice.column(table, column) for column in columns])
-    if values.shape[1] != TEMPS:
-        raise spice.BenchError(f"{name} holds {values.shape[1]} temperatures, not {TEMPS}")
+    if values.shape[1] != temps:
+        raise spice.BenchError(f"{name} holds {values.shape[1]} temperatures, not {temps}")
     return values
 
 
@@ -127,13 +128,13 @@ def figures(folder):
         raise spice.BenchError("the deck's window sweep ran at another code than the search found")
     step_max, step_min = steps(mean)
 
-    outputs = read_sweep(folder, "window.txt", [f"iout{k}" for k in range(OUTPUTS)])
+    outputs = read_sweep(folder, "window.txt", [f"iout{k}" for k in range(OUTPUTS)], WINDOW_TEMPS)
     if not alive(outputs):
         raise spice.BenchError("an output is dead in the trimmed window")
     low, high = window(outputs)
 
-    middle = read_sweep(folder, "ratio_0.txt", ["mean"])[0]
-    drift = max(ratio_drift(read_sweep(folder, f"ratio_{end}.txt", ["mean"])[0], middle)
+    middle = read_sweep(folder, "ratio_0.txt", ["mean"], RATIO_TEMPS)[0]
+    drift = max(ratio_drift(read_sweep(folder, f"ratio_{end}.txt", ["mean"], RATIO_TEMPS)[0], middle)
                 for end in ENDS)
 
     return {

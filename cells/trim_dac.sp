@@ -175,10 +175,11 @@ xms3d  DMP    P4     ISEG3  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.5 ad=0.58 
 * 32 equal fingers share the segment on LIN, 16, 8, 4, 2 and 1 of them for
 * bits 4 to 0 and one always dumped. Parallel fingers split by count in the
 * kit's models, where a series stack of the same device was 4% off its
-* fraction. The gates sit on the core's cascode gate PCB, so LIN stays a
-* low-threshold Vsg above it, under the segments' compliance and far
-* enough above NGATE that every finger is saturated at every corner. 24 um2
-* of gate puts one finger's sigma near 3% of a step.
+* fraction. The gates sit on XREF, the bank diode's drain, a low-impedance
+* node near 0.2 V that holds LIN 0.18 to 0.46 V above NGATE, so every finger
+* stays saturated. The core's cascode gate did the same but slowed the
+* cascodes at wake-up. Low-threshold devices keep LIN inside the segments'
+* compliance, and 20 um2 of gate puts one finger's sigma near 3% of a step.
 xmf00  F4     XREF    LIN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf01  F4     XREF    LIN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf02  F4     XREF    LIN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -127,7 +127,7 @@ xrpb4  VDD  PSB4 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb4  PXB4 PIN  PSB4 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcb4  IBASE PCB PXB4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* upper trim segments, used only at codes above -32 and 0
+* upper trim segments, dumped below code 0
 xrpb5  VDD  PSB5 VSS sky130_fd_pr__res_high_po_0p69 l=100
 xmpb5  PXB5 PIN  PSB5 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmcb5  ISEG2 PCB PXB5 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -158,7 +158,7 @@ xmsp   X    ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 p
 * holds the injector off while EN is low
 xmsd   X    ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* inverter, small because it drives one gate
+* inverter, small because it drives only the injector and the trim latches' enable
 xmip   SUG  X    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin   SUG  X    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

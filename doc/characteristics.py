@@ -69,15 +69,25 @@ def records(path):
 # ------------------------------------------------------------------------------
 
 def margin(value, row):
-    """Distance to the nearest limit, relative to it; negative when missed."""
+    """Distance to the nearest limit, relative to it; negative when missed.
+
+    A limit of 0 (a code error, say) has no scale, so the distance to it is
+    taken in the row's own unit.
+    """
     margins = []
     if "min" in row:
-        margins.append((value - row["min"]) / abs(row["min"]))
+        margins.append((value - row["min"]) / (abs(row["min"]) or 1))
     if "max" in row:
-        margins.append((row["max"] - value) / abs(row["max"]))
+        margins.append((row["max"] - value) / (abs(row["max"]) or 1))
     if not margins:
         raise TableError(f"row {row['name']} has no limit")
     return min(margins)
+
+
+def at_tt(where):
+    """True for a figure of tt itself, not of a sample, such as 'tt temp=27.0'."""
+    return where == "tt" or where.startswith("tt, ") or \
+        (where.startswith("tt ") and "sample" not in where)
 
 
 def summary(row, figures):
@@ -85,12 +95,13 @@ def summary(row, figures):
     if not figures:
         raise TableError(f"row {row['name']} has no figure")
     values = [value for _, value in figures]
-    typical = [value for where, value in figures if where == "tt" or where.startswith("tt, ")]
+    # a row held at several codes has more than one figure at tt, and no typical
+    typical = [value for where, value in figures if at_tt(where)]
     where, worst = min(figures, key=lambda figure: margin(figure[1], row))
     return {
         "least": min(values),
         "greatest": max(values),
-        "typical": typical[0] if typical else None,
+        "typical": typical[0] if len(typical) == 1 else None,
         "worst": worst,
         "where": where,
         "met": margin(worst, row) >= 0,

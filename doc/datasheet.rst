@@ -13,31 +13,46 @@ res_high_po string, one above and one below the zero-temperature-coefficient
 (ZTC) point of their drain current, so that the falling drift of the upper
 device cancels the rising drift of the lower one. A self-biased loop sets the
 string's current from the pair's summed current, and a cascoded pfet_01v8
-mirror copies the loop current to the string, the output bank and the ready
-detector. The bank copies it into four cascoded sinks. EN low turns every
-branch off, and READY is asserted once the outputs have settled.
+mirror copies the loop current to the string, the trim DAC and the output
+bank. The bank copies its reference into four cascoded sinks. EN low turns
+every branch off, and READY is asserted once the outputs have settled.
+
+A seven-bit trim (pins TRIM6 to TRIM0) scales the bank's reference from
+0.50 to 1.49 of the untrimmed current in steps of 1/128, downstream of the
+ZTC loop, so the loop and its drift are the same at every code. Code 0 is
+the untrimmed macro. A part trimmed once at 27 C and 1.8 V holds every
+output within 9.5 to 10.5 uA over -40 to 125 C and the supply range
+(section 5).
 
 1.1 Block diagram
 =================
 
-The macro contains the four blocks shown below, each a hand-written SPICE
-subcircuit. The core's IBANK and ICASC outputs feed the bank's diodes
+The macro contains the five blocks shown below, each a hand-written SPICE
+subcircuit. The core's IBASE and ICASC outputs feed the bank's diodes
 directly, so those nets carry the names of the gates that they set (NGATE and
-NCASC). ITHR is the threshold current of the ready detector.
+NCASC). The core's four segment units ISEG0 to ISEG3 enter the trim DAC,
+which passes the code's share of them to NGATE. SUG is the core's start-up
+drive, which also holds the DAC's latches open, and XREF, the drain of the
+bank's reference diode, biases the DAC's fine divider.
 
 ::
 
-                    ┌──────────┐  ENI, ENB to every block
-      EN ──────────►│  en_buf  ├────────────────────────────┐
-                    └──────────┘                            │
-                    ┌──────────────────┐  NGATE, NCASC  ┌───┴────────┐
-                    │     ztc_core     ├───────────────►│  out_bank  ├──► IOUT0..3
-                    │  ZTC pair, M_F,  │                └──┬──────┬──┘
-                    │  pfet mirror,    │           NGATE   │      │  NCASC
-                    │  string, start-up│  ITHR          ┌──▼──────▼──┐
-                    │                  ├───────────────►│  ready_det ├──► READY
-                    └──────────────────┘                └────────────┘
-                    VDD and VSS reach every block.
+                   ┌──────────┐  ENI, ENB to every block
+     EN ──────────►│  en_buf  ├──────────────────────────────────────────┐
+                   └──────────┘                                          │
+                   ┌──────────────────┐  IBASE, ICASC                ┌───┴────────┐
+                   │     ztc_core     ├─────────────────────────────►│            │
+                   │  ZTC pair, M_F,  │  ISEG0..3  ┌────────────┐    │  out_bank  ├──► IOUT0..3
+                   │  pfet mirror,    ├───────────►│  trim_dac  │    │            │
+                   │  string,         │  SUG       │  latches,  ├───►│ NGATE      │
+                   │  start-up        ├───────────►│  segments, │    │            │
+                   └──────────────────┘            │  divider   │◄───┤ XREF       │
+                                                   └─────▲──────┘    └──┬──────┬──┘
+                                     TRIM6..TRIM0 ───────┘       NGATE  │      │  NCASC
+                                                                     ┌──▼──────▼──┐
+                                                                     │  ready_det ├──► READY
+                                                                     └────────────┘
+                   VDD and VSS reach every block.
 
 1.2 Core loop
 =============
@@ -80,7 +95,7 @@ near 3, and the unit's width and short channel give the same drop back in
 source-gate voltage, so the mirror input keeps its headroom. The absolute
 current rests on the ratios of the string's, the D load's and the bank's
 units, while a threshold error of the input unit moves every output unit
-alike and cancels. Section 6.1 gives the contributions to the current's
+alike and cancels. Section 7.1 gives the contributions to the current's
 sigma.
 
 1.3 Start-up
@@ -94,40 +109,50 @@ and a sensing copy of M_F, with its own degeneration, pulls low as M_F starts
 to conduct. The pull-up is sized below M_F's final current at every corner,
 so the injector lets go while D is still below its working point, and the
 loop closes from below. The sensing copy then holds the injector off while
-the loop runs. While EN is low, X is held low and the injector is off.
+the loop runs. While EN is low, X is held low and the injector is off. The
+injector's drive SUG is low while the injector is on, and it also holds the
+trim DAC's latches open (section 5.2).
 
 1.4 Output bank
 ===============
 
-IBANK (four mirror units) enters the bank's reference branch, a diode of four
-sink units (7.9/8.6) under four cascode units, and sets NGATE. The sink unit
-is twice the area that output-to-output matching needs, because the error of
-the diode-to-output ratio is common to every output and adds to the core's
-in the absolute current. ICASC (one mirror unit)
-enters a long diode that sets the cascode gate NCASC just high enough to hold
-each sink's drain above its saturation voltage at every corner. Each output
-is four sink units under four cascode units, a 1:1 copy of the reference
-branch, and holds its current from 0.5 V to VDD. Two switches pull NGATE and
-NCASC to VSS while EN is low.
+The bank's reference current IBANK enters NGATE. It is the core's two base
+mirror units (IBASE) and the trim DAC's share of the four segment units,
+two units at code 0, so IBANK is four mirror units at code 0 and 2 to 5.97
+units over the trim range. IBANK enters the bank's reference branch, a diode
+of four sink units (7.9/8.6) under four cascode units, and sets NGATE. The
+sink unit is twice the area that output-to-output matching needs, because
+the error of the diode-to-output ratio is common to every output and adds to
+the core's in the absolute current. ICASC (one mirror unit) enters a long
+diode that sets the cascode gate NCASC just high enough to hold each sink's
+drain above its saturation voltage at every corner. Each output is four sink
+units under four cascode units, a 1:1 copy of the reference branch, and
+holds its current from 0.5 V to VDD. Two switches pull NGATE and NCASC to
+VSS while EN is low. The drain of the reference diode, XREF, biases the
+gates of the trim DAC's fine divider.
 
 1.5 Ready detector
 ==================
 
-ITHR is a mirror output of 0.90 of a unit. It sources current into the
-comparison node, from which a replica of one bank sink unit under one cascode
-unit sinks current. The replica's cascode gate is NCASC. Its sink gate RG
-reaches NGATE through a lag of about 0.45 MOhm of res_high_po into a 0.7 pF
-MOS capacitor and the replica's gate, with a time constant near 0.5 us at
-tt. Once
-the replica's current exceeds ITHR, the comparison node falls, and a
-six-transistor Schmitt inverter drives READY high.
+The detector compares a lagged replica of one bank sink unit with 0.90 of
+an unlagged copy of the same unit. The copy, one sink unit under one cascode
+unit with its gate on NGATE, feeds a pfet diode of 20/2 um, and a pfet of
+18/2 um in the same bin mirrors 0.90 of its current (ITHR) into the
+comparison node. The replica, one sink unit under one cascode unit on NCASC,
+sinks current from that node. Its sink gate RG reaches NGATE through a lag
+of about 0.45 MOhm of res_high_po into a 0.7 pF MOS capacitor and the
+replica's gate, with a time constant near 0.5 us at tt. Once the replica's
+current exceeds ITHR, the comparison node falls, and a six-transistor
+Schmitt inverter drives READY high.
 
-ITHR and the replica's final current come from the same core, so the
-comparison does not measure the current's value. It tells that the lagged
-replica has come within 10% of the current it will settle to, and the lag
-delays that point until the core and the bank have stopped moving. While EN is low, a pfet
-holds the comparison node at VDD, which keeps READY low, and a switch
-discharges RG, so every wake-up starts the lag from zero.
+ITHR and the replica's final current both come from NGATE, so their ratio
+is 0.90 at every trim code, and the comparison does not measure the
+current's value. It tells that the lagged replica has come within 10% of
+the current it will settle to, and the lag delays that point until the core
+and the bank have stopped moving. While EN is low, a pfet holds the
+comparison node at VDD, which keeps READY low, another holds the copy's
+diode off, and a switch discharges RG, so every wake-up starts the lag from
+zero.
 
 1.6 Enable buffer
 =================
@@ -140,43 +165,52 @@ ENI (EN buffered) to the other blocks.
 ==============
 
 The core is drawn by a Magic script from the kit's device generators and is
-simulated from its extracted netlist. The bank, the ready detector and the
-enable buffer are not drawn yet, and are simulated as schematics with
-estimated wire loads. The drawn core occupies 105.8 um by 216.9 um
-(22,926 um² from the LVS check) and is shown below.
+simulated from its extracted netlist. The trim DAC, the bank, the ready
+detector and the enable buffer are not drawn yet, and are simulated as
+schematics with estimated wire loads. The drawn core occupies 111.06 um by
+209.67 um (23,274 um² from the LVS check, 88 devices) and is shown below.
+Its configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
+core_drift.
 
 .. figure:: ztc_core_layout.png
    :width: 600px
    :alt: Layout of the drawn ZTC core
 
-   Drawn core, 105.8 um by 216.9 um.
+   Drawn core, 111.06 um by 209.67 um.
 
 The rows of the core, from the top, are listed below.
 
-- The pfet mirror units with a dummy at each end, the narrower ITHR unit set
-  apart with its own resistor, the array of the units' source resistors
-  with a dummy segment at each end, the injector's sense device, the
-  inverter's nfet and the enable switches on X and D.
-- The cascode units in the mirror's order, with the cascode bias diode and
-  the two D capacitors.
+- The pfet mirror units with a dummy at each end, the two upper trim
+  segments ISEG2 and ISEG3 set apart at the right end with their own pair
+  of source resistors, the array of the other units' source resistors with
+  a dummy segment at each end, and the start-up and enable devices (the
+  injector, its pull-up, sense device and inverter, and the enable switches
+  on X, D and the mirror input).
+- The cascode units in the mirror's order, ISEG2's and ISEG3's apart at the
+  right, with the cascode bias diode and two of the D capacitors.
 - The ZTC pair between dummies, with M_F and its copy.
 - The string with a dummy segment at each end, the three degeneration
-  resistors, the injector, its pull-up and inverter pfet, and the mirror
-  input's enable switch.
+  resistors and the third D capacitor.
 
-The string and bank units alternate about the mirror input and the D load,
-so both four-unit branches share one centroid, and their source resistors
-stand in the same order so that a gradient moves a unit and its resistor
-alike. The source resistors, 100 um long, set the height of the top row and
-take most of the area that the mismatch repair added (the core was
-10,103 um² with 24/1 units and no resistors). The space beside them is not
-used yet.
+The string units and the four units of the untrimmed reference alternate
+about the mirror input and the D load, so both four-unit branches share one
+centroid, and their source resistors stand in the same order so that a
+gradient moves a unit and its resistor alike. Of the reference's units the
+outer pair is IBASE and the inner pair ISEG0 and ISEG1, so each pair also
+stands about the array's centre. ISEG2 and ISEG3 reach NGATE only at codes
+above 0 and above +32, where their match to the other units sets only the
+top of the trim range, which the trim search takes up. The source
+resistors, 100 um long, set the height of the top row and take most of the
+area that the mismatch repair added (the core was 10,103 um² with 24/1
+units and no resistors). The space beside them is not used yet.
 
 =======
 2 Ports
 =======
 
-The ports of the top cell ``ztcbias`` are listed below.
+The ports of the top cell ``ztcbias`` are listed below, in the subcircuit's
+order (VDD VSS EN READY IOUT0 IOUT1 IOUT2 IOUT3 TRIM6 TRIM5 TRIM4 TRIM3
+TRIM2 TRIM1 TRIM0).
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +237,12 @@ The ports of the top cell ``ztcbias`` are listed below.
      - output
      - Current sinks, 10 uA nominal each, compliant from 0.5 V to VDD. They
        sink only leakage while EN is low.
+   * - TRIM6..TRIM0
+     - input
+     - Trim code, two's complement from -64 to +63 with TRIM6 the sign.
+       Static CMOS inputs at VDD levels, with no internal pull-up or
+       pull-down. All low (code 0) is the untrimmed macro. The code is
+       loaded while EN is low and at power-up (section 5.2).
 
 =======================
 3 Operating conditions
@@ -230,6 +270,10 @@ The macro is specified under the conditions listed below.
      - one inverter of kit devices (pfet 1/0.15 um, nfet 0.65/0.15 um)
    * - EN during the supply ramp
      - held low until VDD is inside 1.6 to 2.0 V
+   * - TRIM6..TRIM0
+     - static at VSS or VDD, written while EN is low (a write while EN is
+       high waits for the next EN cycle), through 1 kOhm with 2 ns edges in
+       verification
 
 The outputs are specified into the load that the testbenches use. Each pin
 sees 2 pF to VSS and is held at 0.9 V through 1 kOhm, and the regulation row
@@ -254,7 +298,15 @@ pull-down, so it must be driven at all times. Its load is one inverter input
 of the enable buffer (pfet 1.0/0.5 um, nfet 0.5/0.5 um). Verification drives
 it through 1 kOhm with 2 ns edges, and slower edges were not simulated.
 
-The figures of section 6 were simulated under these conditions, at the
+The TRIM pins are CMOS inputs referred to VDD and VSS, with no internal
+pull-up or pull-down, and must be driven at all times. Each pin's load is
+the transmission gate of one latch (nfet 0.42/1 um, pfet 0.84/1 um). A pin
+left between the rails while its latch is open puts that level on the
+latch's inverter, so the code is undefined. The pins must follow the supply
+from the start of its ramp, because with EN tied high the latches load them
+until the loop has started (section 5.2).
+
+The figures of section 7 were simulated under these conditions, at the
 corners listed there.
 
 ================================
@@ -269,17 +321,19 @@ The sequence that follows the rising edge of EN is listed below.
 #. The enable buffer releases the power-down switches (the core's on D and on
    the mirror input, the bank's on NGATE and NCASC, the ready detector's on
    RG and on the comparison node), and turns on the pull-up of the start-up's
-   node X.
+   node X. The trim latches, open while EN was low, stay open while the
+   injector is on.
 #. The injector charges D until the sensing copy of M_F turns it off, below
    D's working point.
 #. The loop closes from below and settles with its dominant pole at D. The
-   mirror feeds the string, the bank, the cascode bias and ITHR as soon as
-   M_F conducts.
+   mirror feeds the string, IBASE, the trim DAC's segments and the cascode
+   bias as soon as M_F conducts. The injector's release closes the trim
+   latches, which then hold the code.
 #. IBANK and ICASC charge NGATE and NCASC. The bank follows the core much
    faster than the core settles, so the outputs settle with the loop.
 #. RG follows NGATE through the lag. Once the replica's current exceeds
-   ITHR, which is 0.90 of a unit, the comparison node falls and READY is
-   asserted.
+   ITHR, which is 0.90 of the unlagged copy, the comparison node falls and
+   READY is asserted.
 
 The specification limits the wake-up, from EN to every output within 1% of
 its final value into the load of section 3, to 5 us at the slow corner,
@@ -292,7 +346,7 @@ READY is held back by the lag for several of its time constants, so it is
 not the earliest point at which the outputs can be used.
 
 The wake-up and the delay to READY at each corner are listed below, from the
-release run of section 9.5.
+release run of section 10.5.
 
 .. include:: corners.rst
 
@@ -320,10 +374,10 @@ READY does not promise the points listed below.
   supply ramp included.
 - It is not a 1% settling flag. The outputs can still be moving inside 5%
   when READY rises. The 1% settling is given by the wake-up time.
-- It does not check the current's value. ITHR and the replica come from the
-  same core, so READY rises at the same point of settling whatever the
-  absolute current, and does not tell whether the limits of 7.0 to 13.0 uA
-  are met.
+- It does not check the current's value. ITHR and the replica both follow
+  NGATE at every trim code, so READY rises at the same point of settling
+  whatever the absolute current, and does not tell whether the limits of
+  7.0 to 13.0 uA are met.
 - It does not watch the output pins. The replica is internal, so a pin that
   is open or held below 0.5 V does not hold READY low.
 - It is specified for the wake-up only. A change of the core's current after
@@ -336,29 +390,348 @@ When EN falls, ENB rises and ENI falls, and the switches listed below turn
 every branch off.
 
 - In the core, the mirror input is pulled to VDD, which turns off every pfet
-  output (D load, string, IBANK, ICASC and ITHR). D is pulled to VSS, which
-  turns M_F off, and node X is held low, which holds the injector off.
+  output (D load, string, IBASE, ISEG0 to ISEG3 and ICASC). D is pulled to
+  VSS, which turns M_F off, and node X is held low, which holds the
+  injector off.
 - In the bank, NGATE and NCASC are pulled to VSS, which turns the outputs
   off.
-- In the ready detector, the comparison node is pulled to VDD, so READY is
-  driven low, and RG is discharged.
+- In the ready detector, the comparison node and the threshold's diode are
+  pulled to VDD, so READY is driven low, and RG is discharged.
+- In the trim DAC, the latches open and follow the TRIM pins. The DAC's
+  logic is static CMOS of 1 um devices and draws only leakage.
 
 No bias current then flows. The outputs sink only leakage, under the 0.1 uA
 that the function row allows after each enable cycle, and READY is driven
 low. The enable buffer stays powered and draws only leakage while EN is
 static. The specification limits the supply current with EN low to 500 nA at
-the fast corner, 2.0 V and 125 C. Section 6 gives the measured figure.
+the fast corner, 2.0 V and 125 C. Section 7 gives the measured figure.
+
+=======
+5 Trim
+=======
+
+5.1 Design
+==========
+
+The trim scales the bank's reference current downstream of the ZTC loop.
+The core's mirror supplies its two base units (IBASE) and four segment units
+(ISEG0 to ISEG3) at every code, each a copy of the loop current, and the
+trim DAC ``trim_dac`` (137 devices) steers the segments at their drains. The
+loop's gate load, its balance and its drift are therefore the same at every
+code, and so are the core's phase margin and start-up.
+
+The code is written as u = code + 64 = 32 t + f, with t from 0 to 3 and f
+from 0 to 31. The base feeds NGATE directly. Segments below t go whole to
+NGATE, segment t feeds the fine divider, and segments above t go to a dump.
+The dump is two bank sink units as a diode, so it sits near NGATE's voltage
+and a segment sees about the same drain voltage wherever it is steered. The
+divider is 32 equal low-threshold pfet fingers (1/20 um) on one source node,
+with their gates on XREF. Groups of 16, 8, 4, 2 and 1 fingers pass bits 4 to
+0 to NGATE, and the last finger is always dumped. With Iu the current of one
+mirror unit, the reference is
+
+::
+
+   IBANK = (2 + t + f/32) Iu = (1 + code/128) IBANK(0),   IBANK(0) = 4 Iu
+
+which runs from 0.50 to 1.49 of the code-0 current in steps of 1/128
+(0.78%). The segment that feeds the divider is the next one to go whole to
+NGATE, so at each carry of t the divider's 31 fingers give way to the same
+segment whole, and every step, the carries included, is one finger of 32
+whatever the segments' mismatch.
+
+Three choices of the DAC come from its design failures. The fingers divide
+by count in parallel, because series stacks and an M-2M ladder missed their
+fractions by up to 25% in the kit's models (design failure 1.18). The fine
+current enters NGATE, not XREF, because current that enters below the
+reference cascode is partly lost (design failure 1.19). The fingers' gates
+sit on XREF, a low-impedance node of the bank, because on the core's
+cascode gate they slowed the mirror's wake-up and the outputs overshot by
+up to 35% at ff_hot (design failure 1.20).
+
+The steering switches are low-threshold pfets at the drain of each segment
+and each finger group, driven by the latches' outputs and by a decoder of
+four NAND gates and two inverters. The logic devices are 1 um long, which
+keeps the leakage of about a hundred gates far below the power-down budget.
+The four segments draw one code-0 reference current (4 Iu) from the supply
+at every code, whether steered or dumped, and the logic draws only leakage.
+The DAC is not drawn yet. Its device footprint, estimated from the netlist
+as each gate grown by 0.5 um on every side, is about 1,940 um² (871 um² of
+gate), against a budget of 4,500 um².
+
+5.2 Interface and timing
+========================
+
+The code is two's complement on TRIM6 to TRIM0, from -64 to +63, with TRIM6
+the sign. Code 0, every pin low, is the untrimmed macro, and every binding
+row of the specification is judged there. The pins are static CMOS inputs at
+VDD levels (section 3). Seven transparent latches hold the code. They are
+open while EN is low or while the core's start-up injector is on (SUG low),
+and closed otherwise. The cases below follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Case
+     - Code at the DAC
+   * - EN low
+     - The latches follow the pins, and the outputs are off.
+   * - EN rising
+     - The code on the pins is loaded, and held from the injector's release,
+       before the outputs start to move.
+   * - TRIM written while EN is high
+     - The latches are closed, so the outputs do not move and READY stays
+       high. The new code is loaded at the next EN cycle.
+   * - Supply ramp with EN tied high
+     - The injector is on until the loop starts, so the latches load the
+       pins during the ramp, provided that the pins follow the supply.
+
+The rows that hold these cases are listed below, with their worst figures
+from the release run of section 10.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 14 16
+
+   * - Row
+     - Case
+     - Limit
+     - Worst
+   * - trim_write
+     - largest output move after a TRIM write while EN is high, every
+       corner
+     - 0.1%
+     - 0.00025% at ff_rhigh
+   * - trim_reload
+     - held code after the next EN cycle against the code written, every
+       corner
+     - 0
+     - 0 at every corner
+   * - startup_code
+     - held code after a supply ramp with EN high against the code applied,
+       at codes -64, 0 and +63 and every corner
+     - 0
+     - 0 at every corner and code
+   * - startup_code_mismatch
+     - the same at code 0 in 30 samples at tt
+     - 0
+     - 0 in every sample
+
+5.3 Trim procedure
+==================
+
+Every part is trimmed once, at 27 C and 1.8 V. The mean of the four outputs
+is measured at each code, or at enough codes to find the nearest, and the
+code whose mean is nearest the aim of 10.1 uA is applied to the pins from
+then on. The aim is the same for every part. It sits above 10.0 uA because
+the current falls with temperature above 27 C, most at ff_rhigh, where the
+trimmed current falls by 4.2% from the search to 125 C at the corner's own
+supply (section 5.4). An aim of 10.0 uA left the trimmed window at 9.46 uA
+there (design review, row 21).
+
+The trim bench (benches/trim.sp) follows that procedure at every corner's
+process and passives. It steps every code as a staircase in a transient, one
+code every 4 us, each read 1 us before the next, with the latches' enable
+held open, so that the code reaches the DAC from the pins (design failure
+1.22). It then sweeps the trimmed part from -40 to 125 C in 15 C steps at
+the found code and the corner's own supply, and the ratio I(code)/I(0) at
+codes -64 and +63. benches/trim_post.py checks that the latches followed
+every code and gives the figures below.
+
+5.4 Trimmed figures
+===================
+
+The transfer at 27 C and 1.8 V is shown below at tt and at the two corners
+that move the untrimmed current furthest, with the aim and each corner's
+found code. It is drawn by doc/plots.py from the trim bench's records of the
+release run of section 10.5, as are the window plot and the table below.
+
+.. figure:: trim_transfer.png
+   :width: 640px
+   :alt: Mean output current against the trim code at tt, ff_rhigh and ss_rlow
+
+Every output over temperature at the found code and the corner's supply is
+shown below at the five corners, with the limits of 9.5 and 10.5 uA.
+
+.. figure:: trim_window.png
+   :width: 640px
+   :alt: Trimmed outputs over temperature at the five corners
+
+The trim figures at each corner are listed below. For tt, ff_rhigh and
+ss_rlow a second line gives the range of the code-0 current and of the
+found code over 30 mismatch samples, and the worst of every other figure,
+each from its own sample. The code-0 current is the mean of the four
+outputs at 27 C and 1.8 V. The steps are in % of the code-0 current, the
+error in % of the aim, the margin in codes from the nearer end of the
+range, and the ratio drift is the peak-to-peak of I(code)/I(0) over
+temperature at codes -64 and +63, in % of its mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 8 9 9 9 16 9
+
+   * - Corner
+     - Code-0 current (uA)
+     - Found code
+     - Error (%)
+     - Margin (codes)
+     - Largest step (%)
+     - Smallest step (%)
+     - Window (uA)
+     - Ratio drift (%)
+   * - tt
+     - 9.580
+     - +7
+     - 0.042
+     - 56
+     - 0.791
+     - 0.763
+     - 9.887 to 10.104
+     - 0.008
+   * - ss_cold
+     - 8.455
+     - +25
+     - 0.060
+     - 38
+     - 0.790
+     - 0.762
+     - 9.843 to 10.110
+     - 0.020
+   * - ff_hot
+     - 11.320
+     - -14
+     - 0.172
+     - 50
+     - 0.798
+     - 0.757
+     - 9.918 to 10.088
+     - 0.005
+   * - ff_rhigh
+     - 7.663
+     - +41
+     - 0.161
+     - 22
+     - 0.801
+     - 0.754
+     - 9.693 to 10.161
+     - 0.048
+   * - ss_rlow
+     - 12.523
+     - -25
+     - 0.223
+     - 39
+     - 0.790
+     - 0.766
+     - 9.828 to 10.122
+     - 0.007
+   * - tt, 30 samples
+     - 9.484 to 9.766
+     - +4 to +8
+     - 0.391
+     - 55
+     - 0.925
+     - 0.560
+     - 9.813 to 10.179
+     - 0.107
+   * - ff_rhigh, 30 samples
+     - 7.585 to 7.818
+     - +38 to +43
+     - 0.280
+     - 20
+     - 0.928
+     - 0.540
+     - 9.626 to 10.216
+     - 0.103
+   * - ss_rlow, 30 samples
+     - 12.399 to 12.755
+     - -27 to -24
+     - 0.430
+     - 37
+     - 0.912
+     - 0.581
+     - 9.765 to 10.213
+     - 0.120
+   * - Limit
+     -
+     -
+     - ≤ 1
+     - ≥ 2
+     - ≤ 1.5
+     - ≥ 0.01
+     - 9.5 to 10.5
+     - ≤ 0.5
+
+Every trim row is met at every corner and in every sample. The found codes
+run from -25 at ss_rlow to +41 at ff_rhigh, and from -27 to +43 over the
+samples, so every part keeps at least 20 codes to the nearer end of the
+range. The trimmed window of every output over -40 to 125 C and the
+corner's supply is 9.69 to 10.16 uA over the five corners and 9.63 to
+10.22 uA over the samples, against 9.5 to 10.5 uA. Its narrowest margin is
+at the low end at ff_rhigh, 0.19 uA at the corner and 0.13 uA in its worst
+sample, where the trimmed current falls to 9.69 uA at 125 C from 10.12 uA
+at the search. Every step lies between 0.75% and 0.80% of the code-0
+current at the corners, and between 0.54% and 0.93% over the samples,
+where mismatch spreads it.
+No step is negative, so the transfer at 27 C and 1.8 V is monotonic in
+every sample.
+
+The rows held at the two ends of the range, codes -64 and +63, are listed
+below with their worst figures. Only the DAC's steering changes with the
+code, so the loop's phase margin and start-up move by less than 0.01 deg
+and 0.05% between the ends, while the wake-up at code -64 is the longest,
+since only the two base units then charge NGATE (design failure 1.23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 14 26
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+   * - stability_trim
+     - phase margin of the core loop
+     - ≥ 45 deg
+     - 68.5 deg at ss_cold, code -64
+   * - startup_trim
+     - each output after a slow supply ramp with EN high, referred to code
+       0 by (128 + code)/128
+     - 7.0 to 13.0 uA
+     - 7.37 uA at ff_rhigh, code -64
+   * - wakeup_trim
+     - EN to every output within 1% of final
+     - ≤ 5 us
+     - 3.64 us at ss_cold, code -64
+   * - ready_early_trim
+     - largest distance of an output from its final value while READY is
+       high
+     - ≤ 5%
+     - 0.20% at ff_rhigh, code +63
+   * - regulation_trim
+     - output change over supply and pin voltage, tt
+     - ≤ 1.5%
+     - 0.50% at code +63
+   * - quiescent_trim
+     - supply current with EN high, outputs excluded, tt
+     - ≤ 80 uA
+     - 41.1 uA at code +63
+   * - powerdown_trim
+     - supply current with EN low and every TRIM pin high (code -1),
+       ff_hot
+     - ≤ 500 nA
+     - 3.06 nA
 
 ================
-5 Design notes
+6 Design notes
 ================
 
 Every current ratio in the macro is a count of one unit device, never a
 scaled W or L, because the kit's models are binned by size and a scaled copy
-in another bin drifts against its reference over temperature. ITHR alone is
-a pfet unit made 10% narrower (64.8 um) on a source resistor 10% longer,
-which stays inside the unit's bin.
-The units and their counts are listed below.
+in another bin drifts against its reference over temperature. READY's
+threshold alone is a ratio of widths, a pfet of 18/2 um against a diode of
+20/2 um in the same bin, and the trim's fine divider splits one unit by a
+count of equal fingers. The units and their counts are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -371,15 +744,21 @@ The units and their counts are listed below.
    * - pfet mirror unit
      - 72/0.35 on a 0.69 by 100 um res_high_po, under an 8/1 cascode
      - 2.5 uA
-     - M_F input 1, D load 1, string 4, IBANK 4, ICASC 1, ITHR 0.9
+     - M_F input 1, D load 1, string 4, IBASE 2, ISEG0 to ISEG3 1 each,
+       ICASC 1
    * - nfet sink unit
      - 7.9/8.6 under a 2.8/1 cascode
      - 2.5 uA
-     - bank reference 4, each output 4, READY replica 1
+     - bank reference 4, each output 4, READY replica 1, READY threshold
+       copy 1, trim dump 2 (no cascode)
    * - ZTC unit
      - 1.2/16
      - 2.5 uA for the pair
      - M_HI 1, M_LO 1
+   * - trim finger, pfet_01v8_lvt
+     - 1/20
+     - 1/32 of a segment
+     - bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1, always dumped 1
 
 The string is 20 equal res_high_po segments, 1.41 um wide and 23.65 um long,
 about 5.7 kOhm each and 115 kOhm in all at 27 C with the kit's typical sheet.
@@ -394,33 +773,39 @@ of the string top lets the injector go before D passes its working point,
 so the wake-up does not overshoot by the injector's charge (design
 failure 1.6).
 
-No trim is provided. The specification's limits of 7.0 to 13.0 uA on the
-absolute current apply before trim, and the nominal 10 uA is held to 9.5 to
-10.5 uA at typical only. The current varies as the string's resistance to
-the power -S, where S = n/(n-1) is somewhat above one and n is the
-logarithmic slope of the pair's composite current at the balance. The kit's res_high_po sheet
+The specification's limits of 7.0 to 13.0 uA on the absolute current apply
+at code 0, before trim, and the nominal 10 uA is held to 9.5 to 10.5 uA at
+typical only. The current varies as the string's resistance to the power
+-S, where S = n/(n-1) is somewhat above one and n is the logarithmic slope
+of the pair's composite current at the balance. The kit's res_high_po sheet
 corners (about 14% above and 15% below nominal) therefore take most of the
 absolute spread. The shift of the ZTC voltage with the transistor corner
 takes a smaller part and the drift over temperature the rest. No change of
 the taps, counts or string length moves that sensitivity (design failure
-1.8). Section 6 gives the current at each corner.
+1.8), so the trim of section 5 takes the spread up after the loop, where it
+scales the current without touching the drift. Section 7 gives the current
+at each corner.
 
 The four outputs are copies of one reference branch, so they track each
 other over temperature and process. The specification limits their
 mismatch sigma to 1% at typical.
 
 ============================
-6 Electrical characteristics
+7 Electrical characteristics
 ============================
 
 The figures below come from ``signoff run --release`` on signoff/ztcbias.toml
-and signoff/ztc_core.toml at this revision (section 9.5). Every row of the
+at this revision, and core_drift from ``signoff run`` on
+signoff/ztc_core.toml (section 10.5). Every row of the
 macro runs on the extracted netlist of the drawn core, with the enable
-buffer, the bank and the ready detector as schematics with estimated wire
-loads. The rows whose source is the model come from the Verilog-A model of
-section 8, fitted in the same run. Each row is held at the five corners
-listed below unless its limit names fewer, and the rows of a mismatch run
-are held in each of 30 fixed-seed samples at tt.
+buffer, the trim DAC, the bank and the ready detector as schematics with
+estimated wire loads. The rows whose source is the model come from the
+Verilog-A model of section 9, fitted in the same run. Each row is held at
+code 0 and at the five corners listed below unless it names fewer corners
+or other conditions. The trim rows are held at each corner's found code,
+searched at 27 C and 1.8 V, and the rows ending in _trim at codes -64 and
++63. The rows of a mismatch run are held in each of 30 fixed-seed samples
+at tt, and the trim's also at ff_rhigh and ss_rlow.
 
 .. list-table::
    :header-rows: 1
@@ -465,30 +850,35 @@ are held in each of 30 fixed-seed samples at tt.
 
 The table below gives each row with its limit, the least figure, the figure
 at tt, the worst figure and where the worst was found. Rows of the project
-follow those of the specification, and the core's own row (core_drift)
-comes last. Typical is left empty where a row is not run at tt alone, as in
-the sample rows of a mismatch run.
+follow those of the specification, the trim's rows and those at the ends of
+its range come next, and the core's own row (core_drift) comes last. The
+place of the worst figure names the corner and any condition that the row
+sets, a temperature (temp=27) or a code (code=-64). Typical is left empty
+where a row has no single figure at tt, as in the sample rows of a mismatch
+run and the rows held at several codes.
 
 .. include:: characteristics.rst
 
-Every binding row is met. The stretch row drift_stretch is missed, with
-4.28% at ff_rhigh against 3%, and the stretch row wakeup_fast with 3.02 us
-at ss_cold against 2 us. Neither gates anything. Design failures 1.7 and 1.9
-give the attempts to centre the drift's vertex, 1.15 those to shorten the
-wake-up, and the crossing results (Crossing cases, section 1) show every
-binding limit met at the eleven crossings of the specification's ranges as
-well.
+Every binding row is met, and so is every row of the trim. The stretch row
+drift_stretch is missed, with 4.28% at ff_rhigh against 3%, and the stretch
+row wakeup_fast with 3.15 us at ss_cold against 2 us. Neither gates
+anything. Design failures 1.7 and 1.9 give the attempts to centre the
+drift's vertex, 1.15 and 1.23 those to shorten the wake-up, and the
+crossing results (Crossing cases, section 1) show every binding limit met at
+the eleven crossings of the specification's ranges on the macro before the
+trim.
 
-The absolute current spans 7.37 uA at ff_rhigh to 12.58 uA at ss_rlow, which
-uses most of the specification's window of 7.0 to 13.0 uA. The sheet
+The untrimmed current spans 7.37 uA at ff_rhigh to 12.58 uA at ss_rlow,
+which uses most of the specification's window of 7.0 to 13.0 uA. The sheet
 resistance of the string takes about three quarters of that spread (design
-failure 1.8), so a trim of the string, not provided here, would be the way to
-narrow it. Over the mismatch of a part the rows iout_low_mc and iout_high_mc
-hold the mean less and plus three sigma of 30 samples, 7.18 uA at ff_rhigh
-and 12.89 uA at ss_rlow. The sigma of the current is 0.80% and 0.71% of its
-mean there.
+failure 1.8). Over the mismatch of a part the rows iout_low_mc and
+iout_high_mc hold the mean less and plus three sigma of 30 samples,
+7.23 uA at ff_rhigh and 12.86 uA at ss_rlow. The sigma of the current is
+0.64% and 0.62% of its mean there. After trim, every output of the 30
+samples of the trim rows at tt, ff_rhigh and ss_rlow lies within 9.63 to
+10.22 uA over temperature (section 5.4).
 
-6.1 Mismatch contributions
+7.1 Mismatch contributions
 ==========================
 
 The sigma of the absolute current is common to the four outputs and comes
@@ -499,7 +889,11 @@ in the kit's models divides only the mismatch term, so the group keeps its
 draws and the rest of the circuit stays nominal. The drift bench's
 temperature sweep is then run for each of the sign-off's seeds 1 to 30
 (``make contributions``, benches/contributions.py, outside CI), on the
-extracted core with the other blocks as schematic.
+extracted core with the other blocks as schematic. The table below was made
+before the trim was added, when the core still had its ITHR unit and its
+four bank units fed NGATE directly. Those four units are now IBASE, ISEG0
+and ISEG1, which reach NGATE together at code 0, so the table is the split
+of the untrimmed current. It has not been run again on the trimmed macro.
 
 .. include:: contributions.rst
 
@@ -510,25 +904,30 @@ unit, the cascode-bias unit and the threshold unit contribute nothing,
 because the loop sets the mirror's gate and the absolute current rests on
 ratios of the other units. The groups' root sum of squares comes within 10%
 of the ``all`` row, which is the scatter that 30 samples leave. The ``all``
-row equals the sigma of the release run's rows iout_high_mc and
-iout_low_mc, since it draws the same samples.
+row equalled the sigma of that release run's rows iout_high_mc and
+iout_low_mc, since it draws the same samples. After trim the absolute
+current's mismatch is taken up by the search, and what remains is the
+residue of one step and the DAC's own mismatch over temperature, held by
+the trim rows in 30 samples (section 5.4).
 
 =================
-7 Typical curves
+8 Typical curves
 =================
 
 The curves below are drawn by doc/plots.py (``make plots``) from the records
-of the release run of section 6, and each names its records in a footer.
+of the release run of section 10.5, and each names its records in a footer.
 
-The output current over temperature at the five corners shows the bowed
-shape of the ZTC cancellation and the spread between the resistor corners.
+The untrimmed output current (code 0) over temperature at the five corners
+shows the bowed shape of the ZTC cancellation and the spread between the
+resistor corners.
 
 .. figure:: iout_temperature.png
    :width: 640px
    :alt: Output current over temperature at the five corners
 
-The first wake-up at tt is shown below with EN and READY. The outputs come
-within 1% of final 2.01 us after EN, and READY rises at 3.41 us.
+The first wake-up at tt and code 0 is shown below with EN and READY. The
+outputs come within 1% of final 2.18 us after EN, and READY rises at
+3.38 us.
 
 .. figure:: wakeup.png
    :width: 640px
@@ -555,7 +954,7 @@ the loop broken at the gate of M_F, are shown below with each phase margin.
    :width: 640px
    :alt: Loop gain and phase of the core at the five corners
 
-The model of section 8 is shown below against the transistors at tt, with
+The model of section 9 is shown below against the transistors at tt, with
 the error of each output.
 
 .. figure:: model.png
@@ -563,26 +962,29 @@ the error of each output.
    :alt: Model against the transistors over temperature at tt
 
 The model's drift and current over supply and pin voltage, from
-``make model-map`` (section 8.5), are shown below.
+``make model-map`` (section 9.5), are shown below from its last run, made on
+the untrimmed model before the trim was added.
 
 .. figure:: model_drift_map.png
    :width: 640px
    :alt: Model drift and current over supply and pin voltage
 
-The drawn core is shown in section 1.7.
+The drawn core is shown in section 1.7, and the trim's transfer and
+trimmed window in section 5.4.
 
 =================
-8 Verilog-A model
+9 Verilog-A model
 =================
 
 model/ztcbias.va is a behavioural model of the whole macro, written in
 Verilog-A for OpenVAF and ngspice. It has the ports of section 2, in the same
 order. The core's current is written from the design's own relations (the
 ZTC pair on its two taps, the string and its temperature coefficients, and
-the loop's balance at D), not as a polynomial in temperature. The model
-holds one corner, the one at which it was fitted, and has no mismatch.
+the loop's balance at D), not as a polynomial in temperature, and its trim
+law from the DAC's structure. The model holds one corner, the one at which
+it was fitted, and has no mismatch.
 
-8.1 Use
+9.1 Use
 =======
 
 The model is compiled by OpenVAF and loaded in ngspice as shown below. The
@@ -594,12 +996,13 @@ into its run folder as ztcbias_fit.model.
    openvaf model/ztcbias.va -o ztcbias.osdi
 
    .include ztcbias_fit.model
-   N1 VDD VSS EN READY IOUT0 IOUT1 IOUT2 IOUT3 ztcbias_fit
+   N1 VDD VSS EN READY IOUT0 IOUT1 IOUT2 IOUT3
+   + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ztcbias_fit
    .control
    pre_osdi ztcbias.osdi
    .endc
 
-8.2 Equations
+9.2 Equations
 =============
 
 One ZTC unit in saturation is written in the EKV form, which covers M_HI in
@@ -622,25 +1025,56 @@ the top. The loop rests where the pair sinks the D load's share of IBANK.
 
 The balance is solved for IBANK by 60 bisections of ln IBANK between 10 nA
 and 1 mA. The interval starts above the loop's zero-current state, which
-plays the part of the start-up. Each output is then written as below, where
-w is the wake-up state.
+plays the part of the start-up. IBANK is the untrimmed reference, four
+mirror units at code 0.
+
+Each TRIM pin is read against VDD/2 as a bit b0 to b6, through a tanh of
+width enable_width. The trim law follows the DAC of section 5.1 in mirror
+units. s0 to s3 mark the segment t that feeds the fine divider, the
+segments below it reach NGATE whole, and the divider passes its share of
+segment t.
 
 ::
 
-   IOUT = w IBANK (1 + vdd_coefficient (VDD - vdd_nominal))
+   bk    = (1 + tanh((V(TRIMk) - VDD/2) / enable_width)) / 2
+   s0    = b6 (1 - b5),   s1 = b6 b5,   s2 = (1 - b6)(1 - b5),   s3 = (1 - b6) b5
+   share = b4 trim_finger4 + b3 trim_finger3 + b2 trim_finger2 + b1 trim_finger1
+           + b0 trim_finger0
+   units = trim_base + (s1 + s2 + s3) trim_segment0 + (s2 + s3) trim_segment1
+           + s3 trim_segment2
+           + share (s0 trim_segment0 + s1 trim_segment1 + s2 trim_segment2 + s3 trim_segment3)
+   IREF  = IBANK units / (trim_base + trim_segment0 + trim_segment1)
+
+At code 0 the law gives IREF = IBANK, and with the nominal weights (2, 1
+for each segment, and 2^k/32 for bit k) it gives (1 + code/128) IBANK. Each
+output is then written as below, where w is the wake-up state.
+
+::
+
+   IOUT = w IREF (1 + vdd_coefficient (VDD - vdd_nominal))
             bank_ratio (1 + bank_tc dT)
             (1 + pin_conductance (Vpin - pin_reference)) tanh(Vpin / knee_voltage)
 
 EN is read against VDD/2 through a tanh of width enable_width. The wake-up
 state w follows EN through two equal poles of wake_tau each, written with
 ``ddt`` on two inner nodes, and EN low discharges both with off_tau. A third
-state, the replica lag, follows w with ready_tau. READY is driven to VDD
-through ready_resistance once the lag passes ready_threshold, smoothed by a
-tanh of width ready_width, and to VSS while EN is low. The supply current is
+state, the replica lag L, follows w with ready_tau. READY compares the
+lagged replica with ready_threshold of the unlagged copy, both on the
+trimmed reference, so the threshold follows the code as it does in the
+ready detector.
+
+::
+
+   replica = L IREF,   copy = max(w, 1e-6) IREF
+   READY   = VDD (1 + tanh((replica / copy - ready_threshold) / ready_width)) / 2,   EN high
+
+The copy is held above a millionth of its final current so that READY
+stays low at the enable edge, where both are still zero. READY is driven
+through ready_resistance, and to VSS while EN is low. The supply current is
 supply_off plus w times supply_on. OpenVAF's discrete-time functions (cross,
 timer, transition, absdelay) are not used, since they compile and are wrong.
 
-8.3 Fit
+9.3 Fit
 =======
 
 model/fit.py takes the parameters from simulations of each block alone at
@@ -670,36 +1104,51 @@ are listed below.
      - .tran of an EN edge, by Gear's method
      - wake_tau from the 1% settling time of IBANK (6.64 time constants
        of two equal poles), supply_on and supply_off from the supply current
+   * - Core and trim DAC, into the bank, with the latches held open
+     - .dc of a code selector over the ten codes -64, -63, -62, -60, -56,
+       -48, -32, 0, 32 and 48, with the base, the DAC's output and each
+       segment read on its way into NGATE
+     - trim_base, the base current over one mirror unit (the mean of the
+       core's six outputs at code 0). trim_segment0 to trim_segment3 and
+       trim_finger4 to trim_finger0 by least squares on the DAC's output in
+       mirror units, since each of the ten codes brings in one more weight
    * - Bank, fed with the core's IBANK and ICASC at the corner's temperature
      - .dc of temperature with the pins at 0.9 V, and .dc of one pin from 0
        to VDD
      - bank_ratio and bank_tc, a straight line in temperature.
        pin_conductance, a straight line from 0.5 V to VDD, and knee_voltage,
        the tanh that divides the sweep below 0.5 V by that line
-   * - Ready detector, fed by the bank and with the core's ITHR
-     - .dc of the bank's input current from 0.5 to 1.2 times IBANK, and .tran
-       of a step of all three currents with EN
-     - ready_threshold, the current at which READY rises over IBANK.
-       ready_tau, the first-order lag that reaches ready_threshold at
-       READY's measured delay
+   * - Ready detector, with the bank fed with the core's IBANK and ICASC
+     - .dc of a current that pulls the replica's gate below NGATE, from
+       0.4% of IBANK to zero, and .tran of a step of both currents with EN
+     - ready_threshold, the replica's current over the unlagged copy's at
+       which READY rises. ready_tau, the first-order lag that reaches
+       ready_threshold at READY's measured delay
 
-The parameters of the release run at tt are listed below. Those set by
-default are not fitted.
+The parameters of the release run at tt are listed below, the trim weights
+among them. Those set by default are not fitted.
 
 .. include:: model_parameters.rst
 
 The fit of the core law is checked against the core's own IBANK before the
 model is compiled, and the bench prints the largest difference as
-core_fit_pct (0.031% in the release run). pytest tests of fit.py give known
+core_fit_pct (0.031% in the release run). The trim law is checked
+in the same way against the DAC's own output at the ten codes, as
+trim_fit_pct (0.0013%). Every fitted weight lies within
+0.6% of its nominal value, the fingers' shares a little above
+2^k/32 and the segments at one unit. pytest tests of fit.py give known
 parameters back from synthetic records, and fail on missing, empty or
 garbled simulation output.
 
-8.4 Agreement with the transistors
+9.4 Agreement with the transistors
 ==================================
 
 The model bench compiles the module into its run folder, then sweeps the
-model and the whole macro from -40 to 125 C in 5 C steps at tt, with the
-outputs loaded as in section 3. The agreement is listed below.
+model and the whole macro from -40 to 125 C at tt, with the outputs loaded
+as in section 3, in 5 C steps at code 0 and in 15 C steps at codes -64, -1,
++1 and +63, with the macro's latches held open. It also steps the model over
+every code at 27 C and 1.8 V. The agreement is listed below, against the
+transistors of the same run, the steps against the trim bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -709,53 +1158,76 @@ outputs loaded as in section 3. The agreement is listed below.
      - Model
      - Transistors
      - Limit
-   * - Largest output current error from -40 to 125 C
+   * - Largest output current error from -40 to 125 C, code 0
      - 0.034%
      - reference
      - 1%
-   * - Drift, -40 to 125 C
+   * - Largest output current error, codes -64, -1, 0, +1 and +63
+     - 0.105%
+     - reference
+     - 1%
+   * - Drift, -40 to 125 C, code 0
      - 2.188%
-     - 2.150%
+     - 2.149%
      - 6%
-   * - Lowest output current
+   * - Lowest output current, code 0
      - 9.371 uA
      - 9.374 uA
      - 7.0 uA
-   * - Highest output current
+   * - Highest output current, code 0
      - 9.581 uA
      - 9.580 uA
      - 13.0 uA
-   * - Wake-up to 1% of final
-     - 1.54 us
-     - 2.01 us
+   * - Largest step between adjacent codes
+     - 0.786%
+     - 0.791%
+     - 1.5%
+   * - Smallest step between adjacent codes
+     - 0.714%
+     - 0.763%
+     - 0.01%
+   * - Wake-up to 1% of final, code 0
+     - 1.56 us
+     - 2.18 us
      - none at tt
-   * - EN to READY
-     - 3.12 us
-     - 3.41 us
+   * - EN to READY, code 0
+     - 3.02 us
+     - 3.38 us
      - 15 us
 
-The wake-up of the model is 0.47 us short, because the core was fitted
-into the bank alone, while in the macro NGATE also charges the ready
-detector's lag, and READY follows 0.29 us early for the same reason. The
-model does not follow the transistors in the cases listed below.
+The wake-up of the model is 0.62 us short, because the core was fitted into
+the bank alone, with the segments wired straight to NGATE and to a dump,
+while in the macro NGATE also charges the ready detector's lag and
+threshold copy, and the segments pass through the DAC's switches. READY
+follows 0.37 us early for the same reason. The model's smallest step,
+0.714%, falls at a carry of t. Its fitted fingers pass 0.9714 of a segment
+against 31/32 nominal, so the carry adds only 0.0286 of a unit, or 0.714%
+of the code-0 current's four units, where the transistors' smallest step at
+tt is 0.763%. The model does not follow the transistors in the cases
+listed below.
 
 - It holds one corner. A model of another corner needs the model bench run
   at that corner.
 - Its supply and pin terms do not change with temperature, so its drift is
-  the same at every supply and pin voltage (section 8.5).
+  the same at every supply and pin voltage (section 9.5).
 - Its wake-up has two equal poles, which match the 1% settling time but not
   the shape of the real start-up, and its READY lag is a first-order lag of
   the current, not of the replica's gate voltage.
+- It has no trim latches. The code follows the TRIM pins at once, also
+  while EN is high, so the model does not show the rows trim_write,
+  trim_reload and startup_code.
 - It has no power-up behaviour with EN high during a supply ramp, no READY
-  hysteresis and no mismatch between outputs.
+  hysteresis and no mismatch between outputs or between the DAC's fingers.
 
-8.5 Model map
+9.5 Model map
 =============
 
 ``make model-map`` runs the model bench at tt, then sweeps the fitted model
 over every degree from -40 to 125 C, VDD from 1.6 to 2.0 V in 0.05 V steps
 and the pin voltage from 0.5 V to VDD in 0.05 V steps, which is too long
-for CI on the transistors. The run at this revision gave the results below.
+for CI on the transistors. Its last run was made before the trim was added,
+so it holds the untrimmed model, code 0 in today's terms, and gave the
+results below. The map has not been run again on the trimmed model.
 
 .. list-table::
    :header-rows: 1
@@ -772,47 +1244,54 @@ for CI on the transistors. The run at this revision gave the results below.
    * - Pairs outside the specification's drift or current limits
      - none
 
-==============
-9 Verification
-==============
+===============
+10 Verification
+===============
 
-9.1 Sign-off
-============
+10.1 Sign-off
+=============
 
-Every figure of section 6 comes from the machine's ``signoff`` command, which
-runs the project's testbenches at the corners of section 6, holds each
+Every figure of section 7 comes from the machine's ``signoff`` command, which
+runs the project's testbenches at the corners of section 7, holds each
 figure to its limit and requires zero DRC errors and an LVS match of the
 drawn core. Only a run whose last line reads SIGNOFF PASS is signed off. CI
 runs ``.ci/run``, which runs the pytest tests and then ``signoff run`` on
 both configurations.
 
-9.2 Mismatch
-============
+10.2 Mismatch
+=============
 
 The mismatch rows use 30 samples at tt with fixed seeds. They hold the
 output-to-output sigma, READY's promise, the loop's phase margin, the
-start-up, the wake-up, its overshoot and the delay to READY in every sample.
-The rows of the absolute current, iout_low_mc and iout_high_mc, use 30
-samples at ff_rhigh and ss_rlow, where the lowest and highest currents lie,
-and hold the mean less or plus three sigma.
+start-up and the code that it loads, the wake-up, its overshoot and the
+delay to READY in every sample. The rows of the absolute current,
+iout_low_mc and iout_high_mc, use 30 samples at ff_rhigh and ss_rlow, where
+the lowest and highest currents lie, and hold the mean less or plus three
+sigma. The trim's rows use 30 samples at tt, ff_rhigh and ss_rlow, and each
+sample is trimmed by its own search, as a part would be.
 
-9.3 Crossings
-=============
+10.3 Crossings
+==============
 
 The shortest bench of each block was run at eleven crossings of the
 specification's ranges, outside CI (``make crossings``): slow and cold at
 both supply ends, fast and hot at 1.6 V, each resistor corner against the
 opposite transistor corner at both temperature ends, and the skewed sf and
-fs corners at both ends. Every binding limit is met there. The crossing
-results (Crossing cases, section 1) give the cases and figures.
+fs corners at both ends. Every binding limit was met there. The crossing
+results (Crossing cases, section 1) give the cases and figures. They were
+run before the trim was added, on the untrimmed macro, and have not been
+run again with the DAC.
 
-9.4 Planted faults
-==================
+10.4 Planted faults
+===================
 
-Three faults, each a slip that a designer could make, are planted in a copy
+Four faults, each a slip that a designer could make, are planted in a copy
 of the project by the sign-off and must each turn a passing row into a
-failing one. Their patches state in their first lines that they are
-deliberate test bugs. They are listed below.
+failing one. Two are in circuits, the output bank's and the trim DAC's, and
+the DAC's also moves a figure of the model, since the model's weights are
+fitted to the DAC's block run. Two are in the core's layout. Their patches
+state in their first lines that they are deliberate test bugs. They are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -824,37 +1303,70 @@ deliberate test bugs. They are listed below.
    * - bank_cascode_diode_short
      - the bank's cascode-bias diode drawn at L = 1 um instead of 10 um
      - regulation (8.97% at ss_cold against 1.5%)
+   * - trim_finger_on_bit3
+     - one finger of the DAC's bit-4 group drawn on bit 3, so that bit 4
+       passes 15 fingers and bit 3 passes 9, and the current falls by one
+       finger from code -49 to -48, -17 to -16, +15 to +16 and +47 to +48
+     - trim_step_min (-0.80% at ff_rhigh against 0.01%, below 0 at
+       every corner) and, in the model, model_step_min (-0.81% at tt)
    * - string_unit_on_d
      - one string cascode unit drawn to D instead of the string top in the
        core's layout, so that the model's fit of the core moves the model's
        current
-     - model_iout_high (24.8 uA against 13 uA in the release run's faulted copy)
+     - model_iout_high (24.8 uA against 13 uA)
    * - layout_wrong_branch
-     - one string cascode unit drawn to IBANK in the core's layout
+     - one string cascode unit drawn to IBASE in the core's layout
      - LVS of the core
 
-Each was caught in the release run.
+The DAC's fault is run twice by the sign-off, once for each row that must
+catch it. The faults of signoff/ztcbias.toml were caught in its release run,
+with the figures given in the table from their faulted copies, and
+layout_wrong_branch in the run of signoff/ztc_core.toml.
 
-9.5 Release runs
-================
+10.5 Release runs
+=================
 
-``signoff run --release`` was run once on each configuration at this
-revision. The last lines are given below.
+``signoff run --release`` was run on signoff/ztcbias.toml at this
+revision, and every figure of sections 4, 5, 7, 8 and 9 but core_drift
+comes from it, except where a section names an older run. The records of
+signoff/ztc_core.toml, the core's own row core_drift and its DRC and LVS,
+come from ``signoff run`` on the redrawn core, without ``--release``. The
+last lines of both runs are given below.
 
 ::
 
-   SIGNOFF PASS ztc_core: 6 passed; not applicable: lef, rebuilt, goals
    SIGNOFF PASS ztcbias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS ztc_core: 6 passed; not applicable: lef, rebuilt, goals
 
-9.6 Open items
-==============
+10.6 Open items
+===============
 
-signoff/pending holds three rows. Two are stretch rows that gate nothing.
-The stretch limit of 3% on the drift is missed, with a best figure of 4.28%
-at ff_rhigh, and the stretch limit of 2 us on the wake-up with 3.02 us at
-ss_cold. The third is a planted fault. The specification asks for two faults
-in circuits, one of them moving a figure of the model, and string_unit_on_d
-moves the model's figure from the core's layout, so a second circuit fault
-is still to come with the trim DAC. The enable buffer, the bank and the ready detector are not drawn,
-since the specification asks for the core's layout only, and they are
-simulated as schematics with estimated wire loads. No trim is provided.
+signoff/pending holds seven items, listed below. None is a binding row of
+the specification, and each is shown as pending by ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - State
+   * - drift_stretch
+     - stretch row, missed with the core extracted, 4.28% at ff_rhigh
+       against 3%. It gates nothing (design failures 1.7 and 1.9).
+   * - wakeup_fast
+     - stretch row, missed with the core extracted, 3.15 us at ss_cold
+       against 2 us. The dead time is the injector's lift of D and M_F's
+       discharge of the mirror's gate, which the trim's two segment units
+       load further (design failure 1.23). It gates nothing.
+   * - en_buf, out_bank, ready_det, trim_dac
+     - blocks not drawn yet. Their locked limits (``signoff/*.limits.toml``) and
+       their rows en_buf_powerdown, bank_regulation, ready_det_early and
+       dac_drift have no configuration until they are drawn, and the blocks
+       are simulated as schematics with estimated wire loads.
+   * - macro
+     - the macro is not drawn as one cell yet, so its locked limits, its
+       pins, its LEF and its row macro_function have no configuration.
+
+The second planted fault in a circuit, which the specification asks for
+and which was pending before the trim, is now trim_finger_on_bit3, and its
+item is closed.

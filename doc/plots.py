@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loopgain  # noqa: E402
 import spice  # noqa: E402
+import trim_post  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -41,6 +42,11 @@ NOMINAL_PIN    = 0.9
 # mismatch.sp's run folders, tt_sample_1 to tt_sample_N
 MISMATCH_CORNER = "tt"
 MISMATCH_LEAST  = 2
+
+# trim.sp's run folders, one a corner at the search's temperature
+TRIM_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
+TRIM_FOLDER  = "{corner}_temp_27"
+TRIM_TEMP    = 27.0
 
 SIZE   = (6.4, 3.6)
 DPI    = 100
@@ -251,6 +257,81 @@ def read_model(spec, corner="tt"):
             "model": np.array([columns[f"model{k}"] for k in range(OUTPUTS)]), "corner": corner}
 
 
+def trim_folder(spec, corner):
+    folder = Path(spec) / "trim" / TRIM_FOLDER.format(corner=corner)
+    if not folder.is_dir():
+        raise BenchError(f"no trim run folder {folder}")
+    return folder
+
+
+def found_code(folder):
+    """Code that the trim deck searched, from search.txt."""
+    path = folder / "search.txt"
+    columns = read_columns(path, ["aim", "searched_code"], least=1)
+    code = float(columns["searched_code"][0])
+    if code != round(code) or not trim_post.CODES[0] <= code <= trim_post.CODES[-1]:
+        raise BenchError(f"{path}: searched code {code:g} is not a code of the DAC")
+    return int(round(code)), float(columns["aim"][0])
+
+
+def read_trim_transfer(spec, corners=TRIM_CORNERS):
+    """Mean output current (A) at every code of trim/CORNER_temp_27/codes.txt, by corner.
+
+    The staircase is sampled by benches/trim_post.py's own functions, and the
+    code found from the mean must be the one that the deck searched.
+    """
+    data = {}
+    for corner in corners:
+        folder = trim_folder(spec, corner)
+        path = folder / "codes.txt"
+        table = spice.read_table(path)
+        try:
+            currents, sign, lowest, supply = trim_post.sample_codes(table)
+            trim_post.check_latches(sign, lowest, supply)
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
+        if not trim_post.alive(currents):
+            raise BenchError(f"{path}: an output is dead at some code")
+        mean = currents.mean(axis=0)
+
+        code, aim = found_code(folder)
+        searched, error, margin = trim_post.search(mean, aim)
+        if searched != code:
+            raise BenchError(f"{folder}: search.txt names code {code}, "
+                             f"the staircase gives {searched}")
+        step_max, step_min = trim_post.steps(mean)
+        data[corner] = {"codes": trim_post.CODES, "mean": mean, "aim": aim, "code": code,
+                        "error_pct": error, "margin": margin,
+                        "step_max_pct": step_max, "step_min_pct": step_min,
+                        "supply": float(np.median(supply))}
+    aims = {curve["aim"] for curve in data.values()}
+    if len(aims) > 1:
+        raise BenchError("the trim runs aim at different currents: "
+                         + ", ".join(f"{aim * 1e6:g} uA" for aim in sorted(aims)))
+    return data
+
+
+def read_trim_window(spec, corners=CORNERS):
+    """Temperature (C) and IOUT0..3 (A) at the found code, from trim/CORNER_temp_27/window.txt."""
+    names = ["temp-sweep"] + [f"iout{k}" for k in range(OUTPUTS)]
+    data = {}
+    for corner in corners:
+        folder = trim_folder(spec, corner)
+        path = folder / "window.txt"
+        columns = read_columns(path, names)
+        if len(columns["temp-sweep"]) != trim_post.WINDOW_TEMPS:
+            raise BenchError(f"{path} holds {len(columns['temp-sweep'])} temperatures, "
+                             f"not {trim_post.WINDOW_TEMPS}")
+        ascending(path, columns["temp-sweep"], "temp-sweep")
+        iout = np.array([columns[f"iout{k}"] for k in range(OUTPUTS)])
+        if not trim_post.alive(iout):
+            raise BenchError(f"{path}: an output is dead in the trimmed window")
+        code, _ = found_code(folder)
+        data[corner] = {"temp": columns["temp-sweep"], "iout": iout, "code": code,
+                        "window_ua": trim_post.window(iout), "conditions": conditions(corner)}
+    return data
+
+
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
@@ -392,6 +473,54 @@ def draw_model(data):
     return fig
 
 
+def draw_trim_transfer(data):
+    fig, (ax,) = figure()
+    aim_ua = next(iter(data.values()))["aim"] * 1e6
+    for corner, curve in data.items():
+        colour = COLOURS.get(corner)
+        found = curve["code"]
+        level = curve["mean"][found - curve["codes"][0]] * 1e6
+        ax.plot(curve["codes"], curve["mean"] * 1e6, color=colour, linewidth=1,
+                label=f"{corner}: code {found:+d}, {level:.3f} µA")
+        ax.plot([found], [level], marker="o", markersize=5, color=colour,
+                markerfacecolor="white")
+    ax.axhline(aim_ua, color="grey", linestyle="--", linewidth=0.8)
+    ax.text(trim_post.CODES[0], aim_ua, f" aim {aim_ua:g} µA", fontsize=7, color="dimgrey",
+            ha="left", va="bottom")
+    supply = next(iter(data.values()))["supply"]
+    ax.set_xlim(trim_post.CODES[0] - 2, trim_post.CODES[-1] + 2)
+    ax.set_xticks(range(-64, 65, 16))
+    ax.set_xlabel("Trim code", fontsize=9)
+    ax.set_ylabel("Mean of IOUT0..3 (µA)", fontsize=9)
+    ax.set_title(f"Trim transfer at {TRIM_TEMP:.0f} °C and {supply:.1f} V, "
+                 "found code circled", fontsize=10)
+    ax.legend(fontsize=8, loc="upper left", frameon=False)
+    return fig
+
+
+def draw_trim_window(data):
+    fig, (ax,) = figure()
+    styles = ("-", "--", "-.", ":")
+    for corner, curve in data.items():
+        colour = COLOURS.get(corner)
+        low, high = curve["window_ua"]
+        for k in range(OUTPUTS):
+            ax.plot(curve["temp"], curve["iout"][k] * 1e6, color=colour, linestyle=styles[k],
+                    linewidth=1, label=(f"{label(corner, curve['conditions'], temperature=False)}, "
+                                        f"code {curve['code']:+d}: {low:.2f} to {high:.2f} µA"
+                                        if k == 0 else None))
+    for limit in trim_post.WINDOW:
+        ax.axhline(limit * 1e6, color="tab:red", linewidth=0.8)
+        ax.text(125, limit * 1e6, f"limit {limit * 1e6:g} µA ", fontsize=7, color="tab:red",
+                ha="right", va="bottom")
+    ax.set_ylim(trim_post.WINDOW[0] * 1e6 - 0.15, trim_post.WINDOW[1] * 1e6 + 0.45)
+    ax.set_xlabel("Temperature (°C)", fontsize=9)
+    ax.set_ylabel("IOUT0..3 (µA)", fontsize=9)
+    ax.set_title("Trimmed outputs at the found code and the corner's supply", fontsize=10)
+    ax.legend(fontsize=7, ncol=2, loc="upper center", frameon=False)
+    return fig
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -416,6 +545,12 @@ PLOTS = [
     Plot("loop_gain", f"stability/{corner_list(CORNERS)}/{{voltage,current}}.txt",
          read_loop_gain, draw_loop_gain),
     Plot("model", "model/tt/compare.txt", read_model, draw_model),
+    Plot("trim_transfer",
+         f"trim/{TRIM_FOLDER.format(corner=corner_list(TRIM_CORNERS))}/{{codes,search}}.txt",
+         read_trim_transfer, draw_trim_transfer),
+    Plot("trim_window",
+         f"trim/{TRIM_FOLDER.format(corner=corner_list(CORNERS))}/{{window,search}}.txt",
+         read_trim_window, draw_trim_window),
 ]
 
 

@@ -50,6 +50,30 @@ def test_worst_of_a_window_is_nearest_its_bound(figures):
     assert (result["worst"], result["where"]) == (12.69, "ss_rlow")
 
 
+CODE = {"name": "startup_code", "figure": "startup.code_error", "max": 0}
+
+
+def test_row_with_a_limit_of_zero_takes_its_distance_in_its_unit():
+    assert characteristics.margin(0, CODE) == 0
+    assert characteristics.margin(2, CODE) == -2
+    assert characteristics.margin(-0.5, {**CODE, "max": 0.0, "min": -1}) == 0.5
+    result = characteristics.summary(CODE, [("tt code=-64", 0.0), ("ss_cold code=63", 1.0),
+                                            ("ff_hot code=0", 0.0)])
+    assert (result["worst"], result["where"], result["met"]) == (1.0, "ss_cold code=63", False)
+    result = characteristics.summary(CODE, [("tt code=-64", 0.0), ("tt code=63", 0.0)])
+    assert (result["worst"], result["met"]) == (0.0, True)
+    assert characteristics.limit_text(CODE) == "≤ 0"
+
+
+def test_typical_is_the_one_figure_at_tt():
+    result = characteristics.summary(CEILING, [("tt temp=27.0", 0.8), ("ff_rhigh temp=27.0", 0.9),
+                                               ("tt temp=27.0 sample 1", 0.7)])
+    assert result["typical"] == 0.8
+    # two codes at tt, so neither is the typical figure
+    result = characteristics.summary(CEILING, [("tt code=-64", 2.6), ("tt code=63", 2.1)])
+    assert (result["typical"], result["worst"], result["where"]) == (None, 2.6, "tt code=-64")
+
+
 def test_missed_row_is_not_met():
     result = characteristics.summary(CEILING, [("tt", 2.0), ("ff_rhigh", 6.5)])
     assert not result["met"]
@@ -96,6 +120,19 @@ def test_rows_follow_the_include():
     assert names[0] == "drift"
     assert "model" in names and "model_iout_high" in names
     assert names.index("model") < names.index("ready_delay")
+
+
+def test_table_takes_every_row_of_the_trim_in_order():
+    rows = characteristics.rows("signoff/ztcbias.toml")
+    values = {row["name"]: [("tt code=0", 0.0), ("ss_cold code=0", 0.0)] for row in rows}
+    text = characteristics.table([("signoff/ztcbias.toml", values)], "a run")
+    names = [row["name"] for row in rows]
+    starts = [text.index(f"   * - {name} (") for name in names]
+    assert starts == sorted(starts)
+    assert names.index("trim_error") < names.index("trim_error_mismatch") < names.index("stability_trim")
+    line = text[text.index("   * - trim_reload ("):]
+    assert line.split("\n")[1:9] == ["     - ≤ 0", "     - 0", "     - 0", "     - 0", "     - tt code=0",
+                                     "     - ", "     - extracted core, other blocks schematic", "     - met"]
 
 
 # ------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loopgain  # noqa: E402
 import plots  # noqa: E402
+import trim_post  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 
@@ -236,6 +237,123 @@ def test_loop_gain_missing_corner_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+# code-0 current by corner, A; each steps by 1/128 of it, so the aim of 10.1 uA
+# is nearest code +34 at 8 uA and exactly code -27 at 12.8 uA
+TRIM_ZERO = {"tt": 8e-6, "ss_cold": 8e-6, "ff_hot": 8e-6, "ff_rhigh": 8e-6, "ss_rlow": 12.8e-6}
+TRIM_AIM  = 10.1e-6
+TRIM_VDD  = 1.8
+
+
+def write_table(path, names, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(names), comments=" ")
+
+
+def trim_staircase(folder, zero, gains=(0.98, 1.0, 1.0, 1.02), rows=513):
+    """codes.txt as trim.sp writes it, each code held 4 us and written every 1 us."""
+    time = np.arange(rows) * 1e-6
+    codes = trim_post.CODES[np.minimum((time / trim_post.HOLD).astype(int), 127)]
+    mean = zero * (1 + codes / 128)
+    write_table(folder / "codes.txt", ["time", "iout0", "iout1", "iout2", "iout3", "q6", "q0", "supply"],
+                [time] + [mean * gain for gain in gains]
+                + [TRIM_VDD * (codes < 0), TRIM_VDD * (codes % 2 == 1), np.full(rows, TRIM_VDD)])
+
+
+def trim_spec(spec, window="plots_trim_window.txt"):
+    """trim/CORNER_temp_27/ at the five corners, each with a staircase, search.txt and window.txt."""
+    for corner, zero in TRIM_ZERO.items():
+        folder = spec / "trim" / plots.TRIM_FOLDER.format(corner=corner)
+        trim_staircase(folder, zero)
+        code = 34 if zero == 8e-6 else -27
+        write_table(folder / "search.txt", ["time", "aim", "searched_code"],
+                    [[0.0, 1e-6], [TRIM_AIM] * 2, [code] * 2])
+        place(spec, f"trim/{folder.name}/window.txt", window)
+    return spec
+
+
+def test_trim_transfer_is_the_mean_at_every_code(tmp_path):
+    data = plots.read_trim_transfer(trim_spec(tmp_path))
+    assert list(data) == ["tt", "ff_rhigh", "ss_rlow"]
+    curve = data["tt"]
+    assert np.array_equal(curve["codes"], np.arange(-64, 64))
+    # the outputs at 0.98 and 1.02 of the mean average out
+    assert curve["mean"][0] == pytest.approx(4e-6, rel=1e-9)
+    assert curve["mean"][64] == pytest.approx(8e-6, rel=1e-9)
+    assert curve["mean"][127] == pytest.approx(11.9375e-6, rel=1e-9)
+    assert (curve["code"], curve["margin"], curve["aim"]) == (34, 29, TRIM_AIM)
+    assert curve["error_pct"] == pytest.approx(0.025 / 10.1 * 100, rel=1e-6)
+    assert curve["step_max_pct"] == pytest.approx(100 / 128, rel=1e-6)
+    assert curve["step_min_pct"] == pytest.approx(100 / 128, rel=1e-6)
+    assert curve["supply"] == TRIM_VDD
+    assert data["ss_rlow"]["code"] == -27
+    assert data["ss_rlow"]["error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, words", [
+    ("no_folder", "no trim run folder"),
+    ("no_codes", r"no table .*ff_rhigh_temp_27.*codes\.txt"),
+    ("short", r"ff_rhigh_temp_27.*does not cover every code"),
+    ("latch", r"ff_rhigh_temp_27.*did not follow the code"),
+    ("other_code", r"ff_rhigh_temp_27: search\.txt names code 33, the staircase gives 34"),
+    ("no_search", r"no table .*ff_rhigh_temp_27.*search\.txt"),
+])
+def test_trim_transfer_bad_record_fails(tmp_path, change, words):
+    trim_spec(tmp_path)
+    folder = tmp_path / "trim" / "ff_rhigh_temp_27"
+    if change == "no_folder":
+        shutil.rmtree(folder)
+    elif change == "no_codes":
+        (folder / "codes.txt").unlink()
+    elif change == "short":
+        trim_staircase(folder, 8e-6, rows=300)
+    elif change == "latch":
+        table = plots.spice.read_table(folder / "codes.txt")
+        table["q6"][:] = 0.0
+        names = list(table)
+        write_table(folder / "codes.txt", names, [table[name] for name in names])
+    elif change == "other_code":
+        write_table(folder / "search.txt", ["time", "aim", "searched_code"], [[0.0], [TRIM_AIM], [33]])
+    else:
+        (folder / "search.txt").unlink()
+    with pytest.raises(BenchError, match=words):
+        plots.read_trim_transfer(tmp_path)
+
+
+def test_trim_window_gives_every_output_and_the_found_code(tmp_path):
+    data = plots.read_trim_window(trim_spec(tmp_path))
+    assert list(data) == list(plots.CORNERS)
+    curve = data["ff_rhigh"]
+    assert np.array_equal(curve["temp"], np.arange(-40, 126, 15))
+    assert curve["iout"].shape == (4, 12)
+    assert curve["iout"][1][0] == pytest.approx(10.3e-6)
+    assert curve["iout"][3][-1] == pytest.approx(9.7e-6)
+    assert curve["window_ua"] == pytest.approx((9.7, 10.3), abs=1e-9)
+    assert (curve["code"], data["ss_rlow"]["code"]) == (34, -27)
+    assert curve["conditions"] == {"vdd": 1.6, "temp": 125.0}
+
+
+@pytest.mark.parametrize("case, words", [
+    (None, r"no table .*ss_cold_temp_27.*window\.txt"),
+    ("trim_window_garbled.txt", "garbled table"),
+    ("plots_trim_window_short.txt", "holds 11 temperatures, not 12"),
+    ("plots_pin_sweep.txt", "no column temp-sweep"),
+])
+def test_trim_window_bad_record_fails(tmp_path, case, words):
+    trim_spec(tmp_path)
+    path = tmp_path / "trim" / "ss_cold_temp_27" / "window.txt"
+    if case is None:
+        path.unlink()
+    else:
+        shutil.copy(CASES / case, path)
+    with pytest.raises(BenchError, match=words) as error:
+        plots.read_trim_window(tmp_path)
+    assert "ss_cold" in str(error.value)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -248,6 +366,25 @@ def test_main_draws_a_small_png_with_the_records_named(tmp_path, capsys):
     width, height = np.frombuffer(png.read_bytes()[16:24], dtype=">u4")
     assert (width, height) == (640, 360)
     assert str(png) in capsys.readouterr().out
+
+
+def test_main_draws_both_trim_plots(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert plots.main([str(trim_spec(tmp_path / "spec")), str(out),
+                       "--only", "trim_transfer,trim_window", "--run", "a named run"]) == 0
+    printed = capsys.readouterr().out
+    for name in ("trim_transfer", "trim_window"):
+        png = out / f"{name}.png"
+        width, height = np.frombuffer(png.read_bytes()[16:24], dtype=">u4")
+        assert (width, height) == (640, 360)
+        assert str(png) in printed
+
+
+def test_trim_footer_names_the_trim_folders():
+    plot = next(plot for plot in plots.PLOTS if plot.name == "trim_transfer")
+    text = plots.footer_text("signoff run --release", plot, Path("spec"))
+    assert text == ("signoff run --release, drawn by doc/plots.py from records "
+                    "trim/{tt,ff_rhigh,ss_rlow}_temp_27/{codes,search}.txt in spec")
 
 
 def test_footer_names_run_generator_records_and_spec():

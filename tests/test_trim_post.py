@@ -16,6 +16,7 @@ CASES  = ROOT / "tests" / "cases"
 
 CODES  = np.arange(-64, 64)
 TEMPS  = np.arange(-40, 126, 15)
+RATIO  = np.arange(-40, 126, 33)
 VDD    = 1.8
 AIM    = 10.1e-6
 
@@ -59,11 +60,11 @@ def records(folder, zero=8e-6, gains=(1, 1, 1, 1), step=None, searched=None,
     table(folder / "window.txt", "temp-sweep", TEMPS,
           {f"iout{k}": window[k] for k in range(4)})
     if ends is None:
-        ends = {-64: np.full(TEMPS.size, 0.5), 63: np.full(TEMPS.size, 1.5)}
-    middle = np.full(TEMPS.size, zero)
-    table(folder / "ratio_0.txt", "temp-sweep", TEMPS, {"mean": middle})
+        ends = {-64: np.full(RATIO.size, 0.5), 63: np.full(RATIO.size, 1.5)}
+    middle = np.full(RATIO.size, zero)
+    table(folder / "ratio_0.txt", "temp-sweep", RATIO, {"mean": middle})
     for code, ratio in ends.items():
-        table(folder / f"ratio_{code}.txt", "temp-sweep", TEMPS, {"mean": middle * ratio})
+        table(folder / f"ratio_{code}.txt", "temp-sweep", RATIO, {"mean": middle * ratio})
     return found
 
 
@@ -164,8 +165,8 @@ def test_window_outside_gives_negative_margin(tmp_path):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_ratio_drift_picks_worse_end(tmp_path, swap):
-    wide = 1.5 * (1 + np.linspace(-0.003, 0.003, TEMPS.size))
-    narrow = 0.5 * (1 + np.linspace(0.001, -0.001, TEMPS.size))
+    wide = 1.5 * (1 + np.linspace(-0.003, 0.003, RATIO.size))
+    narrow = 0.5 * (1 + np.linspace(0.001, -0.001, RATIO.size))
     ends = {-64: wide / 3, 63: narrow * 3} if swap else {-64: narrow, 63: wide}
     records(tmp_path, ends=ends)
     assert figures(tmp_path)["ratio_drift_pct"] == pytest.approx(0.6, rel=1e-3)

@@ -9,26 +9,36 @@ their gates on either side of the drain current's zero-temperature-coefficient
 point, so that the rising drift of one cancels the falling drift of the other.
 A self-biased loop sets those gates from taps of a res_high_po string, an
 output bank copies the loop current into four cascoded sinks, and a lagged
-replica comparator raises READY.
+replica comparator raises READY. A seven-bit trim DAC after the loop scales
+the current from 0.50 to 1.49 of its untrimmed value in steps of 1/128, so
+that a part trimmed once at 27 C and 1.8 V holds 9.5 to 10.5 uA over
+temperature and supply.
 
 ## 1 Block diagram
 
-The macro contains four blocks, each a hand-written SPICE subcircuit in
-cells/. The core's IBANK and ICASC outputs feed the bank's diodes directly,
-so those nets carry the names of the gates they set (NGATE and NCASC).
+The macro contains five blocks, each a hand-written SPICE subcircuit in
+cells/. The core's IBASE and ICASC outputs feed the bank's diodes directly,
+so those nets carry the names of the gates they set (NGATE and NCASC). The
+trim DAC passes the code's share of the core's four segment units ISEG0 to
+ISEG3 to NGATE, and the ready detector takes its threshold from NGATE.
 
 ```
-                 ┌──────────┐  ENI, ENB to every block
-   EN ──────────►│  en_buf  ├────────────────────────────┐
-                 └──────────┘                            │
-                 ┌──────────────────┐  NGATE, NCASC  ┌───┴────────┐
-                 │     ztc_core     ├───────────────►│  out_bank  ├──► IOUT0..3
-                 │  ZTC pair, M_F,  │                └──┬──────┬──┘
-                 │  pfet mirror,    │           NGATE   │      │  NCASC
-                 │  string, start-up│  ITHR          ┌──▼──────▼──┐
-                 │                  ├───────────────►│  ready_det ├──► READY
-                 └──────────────────┘                └────────────┘
-                 VDD and VSS reach every block.
+                   ┌──────────┐  ENI, ENB to every block
+     EN ──────────►│  en_buf  ├──────────────────────────────────────────┐
+                   └──────────┘                                          │
+                   ┌──────────────────┐  IBASE, ICASC                ┌───┴────────┐
+                   │     ztc_core     ├─────────────────────────────►│            │
+                   │  ZTC pair, M_F,  │  ISEG0..3  ┌────────────┐    │  out_bank  ├──► IOUT0..3
+                   │  pfet mirror,    ├───────────►│  trim_dac  │    │            │
+                   │  string,         │  SUG       │  latches,  ├───►│ NGATE      │
+                   │  start-up        ├───────────►│  segments, │    │            │
+                   └──────────────────┘            │  divider   │◄───┤ XREF       │
+                                                   └─────▲──────┘    └──┬──────┬──┘
+                                     TRIM6..TRIM0 ───────┘       NGATE  │      │  NCASC
+                                                                     ┌──▼──────▼──┐
+                                                                     │  ready_det ├──► READY
+                                                                     └────────────┘
+                   VDD and VSS reach every block.
 ```
 
 ## 2 Ports
@@ -42,20 +52,25 @@ The ports of the top cell `ztcbias` are listed below.
 | EN       | input     | high to run, low to power down                     |
 | READY    | output    | high once every output is within 5% of its final value |
 | IOUT0..3 | output    | 10 uA sinks, compliant from 0.5 V to VDD           |
+| TRIM6..0 | input     | trim code, two's complement, TRIM6 the sign; all low is untrimmed |
 
 READY is defined only with VDD inside 1.6 to 2.0 V, so EN must be held low
-while the supply ramps.
+while the supply ramps. The TRIM pins are static CMOS inputs at VDD levels.
+Latches load them while EN is low and at power-up, and a write while EN is
+high takes effect at the next EN cycle. Each part is trimmed once at 27 C
+and 1.8 V to the code nearest 10.1 uA (datasheet, section 5).
 
 ## 3 Results
 
 The table below gives the worst figure of each row over the five corners of
-the specification, from `signoff run --release` on signoff/ztcbias.toml and
-signoff/ztc_core.toml at this revision. Every row runs on the extracted
-netlist of the drawn core with the other three blocks as schematic, with kit
-junction areas and estimated wire loads. Mismatch rows use 30 fixed-seed
-samples at tt, except the project's rows of the absolute current, which use
-30 samples at ff_rhigh and ss_rlow. The datasheet gives every row with its
-least, typical and worst figure, the typical curves and the model.
+the specification, at code 0, from `signoff run --release` on
+signoff/ztcbias.toml at this revision, and core_drift from `signoff run` on
+signoff/ztc_core.toml. Every row runs on the extracted netlist of the drawn
+core with the other four blocks as schematic, with kit junction areas and
+estimated wire loads. Mismatch rows use 30 fixed-seed samples at tt, except
+the project's rows of the absolute current, which use 30 samples at
+ff_rhigh and ss_rlow. The datasheet gives every row with its least, typical
+and worst figure, the typical curves and the model.
 
 | Row                  | Limit           | Worst figure   | Corner        |
 |----------------------|-----------------|----------------|---------------|
@@ -65,17 +80,17 @@ least, typical and worst figure, the typical curves and the model.
 | iout_high            | ≤ 13.0 uA       | 12.58 uA       | ss_rlow       |
 | regulation           | ≤ 1.5 %         | 0.28 %         | ss_cold       |
 | mismatch             | sigma ≤ 1 %     | 0.37 %         | tt            |
-| wakeup               | ≤ 5 us          | 3.02 us        | ss_cold       |
-| ready_early          | ≤ 5 %           | 0.38 %         | ff_rhigh      |
-| ready_mismatch       | ≤ 5 %           | 0.39 %         | tt, sample 21 |
-| powerdown            | ≤ 500 nA        | 1.6 nA         | ff_hot        |
-| quiescent            | ≤ 80 uA         | 31.6 uA        | tt            |
+| wakeup               | ≤ 5 us          | 3.15 us        | ss_cold       |
+| ready_early          | ≤ 5 %           | 0.14 %         | ff_rhigh      |
+| ready_mismatch       | ≤ 5 %           | 0.20 %         | tt, sample 20 |
+| powerdown            | ≤ 500 nA        | 3.4 nA         | ff_hot        |
+| quiescent            | ≤ 80 uA         | 38.8 uA        | tt            |
 | function_typ         | 9.5 to 10.5 uA  | 9.58 uA        | tt            |
 | function             | ≥ 2 cycles      | 2              | every corner  |
-| stability            | ≥ 45 deg        | 69.5 deg       | ss_cold       |
-| stability_mismatch   | ≥ 45 deg        | 74.7 deg       | tt, sample 30 |
+| stability            | ≥ 45 deg        | 68.5 deg       | ss_cold       |
+| stability_mismatch   | ≥ 45 deg        | 74.1 deg       | tt, sample 27 |
 | startup              | 7.0 to 13.0 uA  | 7.37 uA        | ff_rhigh      |
-| startup_mismatch     | 7.0 to 13.0 uA  | 9.42 uA        | tt, sample 9  |
+| startup_mismatch     | 7.0 to 13.0 uA  | 9.45 to 9.80 uA | tt, 30 samples |
 | model                | ≤ 1 %           | 0.034 %        | tt            |
 | core_drift (core)    | ≤ 6 %           | 4.30 %         | ff_rhigh      |
 
@@ -85,27 +100,63 @@ except the stretch row wakeup_fast, which gates nothing.
 
 | Row                  | Limit            | Worst figure   | Where                   |
 |----------------------|------------------|----------------|-------------------------|
-| iout_low_mc          | ≥ 7.0 uA, 3sigma | 7.18 uA        | ff_rhigh, 30 samples    |
-| iout_high_mc         | ≤ 13.0 uA, 3sigma| 12.89 uA       | ss_rlow, 30 samples     |
-| wakeup_all           | ≤ 5 us           | 3.02 us        | ss_cold                 |
-| wakeup_mismatch      | ≤ 5 us           | 2.13 us        | tt, sample 17           |
-| wakeup_fast          | ≤ 2 us (stretch) | 3.02 us, missed| ss_cold                 |
-| ready_fast           | ≤ 5 us (stretch) | 4.52 us        | ss_cold                 |
-| ready_delay          | ≤ 15 us          | 4.52 us        | ss_cold                 |
-| ready_delay_mismatch | ≤ 15 us          | 3.53 us        | tt, sample 19           |
-| overshoot            | ≤ 10 %           | 1.65 %         | ff_hot                  |
-| overshoot_mismatch   | ≤ 10 %           | 0.0003 %       | tt, sample 17           |
+| iout_low_mc          | ≥ 7.0 uA, 3sigma | 7.23 uA        | ff_rhigh, 30 samples    |
+| iout_high_mc         | ≤ 13.0 uA, 3sigma| 12.86 uA       | ss_rlow, 30 samples     |
+| wakeup_all           | ≤ 5 us           | 3.15 us        | ss_cold                 |
+| wakeup_mismatch      | ≤ 5 us           | 2.25 us        | tt, sample 12           |
+| wakeup_fast          | ≤ 2 us (stretch) | 3.15 us, missed| ss_cold                 |
+| ready_fast           | ≤ 5 us (stretch) | 4.58 us        | ss_cold                 |
+| ready_delay          | ≤ 15 us          | 4.58 us        | ss_cold                 |
+| ready_delay_mismatch | ≤ 15 us          | 3.70 us        | tt, sample 7            |
+| overshoot            | ≤ 10 %           | 0.59 %         | ff_hot                  |
+| overshoot_mismatch   | ≤ 10 %           | 0.00001 %      | tt, sample 19           |
 | model_drift          | ≤ 6 %            | 2.19 %         | tt                      |
 | model_iout_low, model_iout_high | 7.0 to 13.0 uA | 9.37 to 9.58 uA | tt      |
+| model_trim           | ≤ 1 %            | 0.105 %        | tt, five codes          |
+| model_step_max, model_step_min | 0.01 to 1.5 % | 0.71 to 0.79 % | tt        |
+
+The trim rows are listed below from the same run. The search runs at 27 C
+and 1.8 V at each corner's process and passives, and the window is swept
+over temperature at the found code and the corner's supply. The trim's
+mismatch rows use 30 samples at tt, ff_rhigh and ss_rlow, each trimmed by
+its own search. Every row is met.
+
+| Row                  | Limit            | Worst figure   | Where                   |
+|----------------------|------------------|----------------|-------------------------|
+| trim_error           | ≤ 1 %            | 0.22 %         | ss_rlow                 |
+| trim_error_mismatch  | ≤ 1 %            | 0.43 %         | ss_rlow, sample 16      |
+| trim_window_low      | ≥ 9.5 uA         | 9.69 uA        | ff_rhigh                |
+| trim_window_low_mismatch | ≥ 9.5 uA     | 9.63 uA        | ff_rhigh, sample 26     |
+| trim_window_high     | ≤ 10.5 uA        | 10.16 uA       | ff_rhigh                |
+| trim_window_high_mismatch | ≤ 10.5 uA   | 10.22 uA       | ff_rhigh, sample 23     |
+| trim_margin          | ≥ 2 codes        | 22             | ff_rhigh                |
+| trim_margin_mismatch | ≥ 2 codes        | 20             | ff_rhigh, sample 25     |
+| trim_step_max        | ≤ 1.5 %          | 0.80 %         | ff_rhigh                |
+| trim_step_max_mismatch | ≤ 1.5 %        | 0.93 %         | ff_rhigh, sample 20     |
+| trim_step_min        | ≥ 0.01 %         | 0.75 %         | ff_rhigh                |
+| trim_step_min_mismatch | ≥ 0.01 %       | 0.54 %         | ff_rhigh, sample 4      |
+| trim_ratio_drift     | ≤ 0.5 %          | 0.048 %        | ff_rhigh                |
+| trim_ratio_drift_mismatch | ≤ 0.5 %     | 0.12 %         | ss_rlow, sample 22      |
+| stability_trim       | ≥ 45 deg         | 68.5 deg       | ss_cold, code -64       |
+| startup_trim         | 7.0 to 13.0 uA   | 7.37 uA        | ff_rhigh, code -64      |
+| startup_code, startup_code_mismatch | 0 | 0              | every corner, code and sample |
+| wakeup_trim          | ≤ 5 us           | 3.64 us        | ss_cold, code -64       |
+| ready_early_trim     | ≤ 5 %            | 0.20 %         | ff_rhigh, code +63      |
+| trim_write           | ≤ 0.1 %          | 0.00025 %      | ff_rhigh                |
+| trim_reload          | 0                | 0              | every corner            |
+| regulation_trim      | ≤ 1.5 %          | 0.50 %         | tt, code +63            |
+| quiescent_trim       | ≤ 80 uA          | 41.1 uA        | tt, code +63            |
+| powerdown_trim       | ≤ 500 nA         | 3.1 nA         | ff_hot, code -1         |
 
 The absolute current over mismatch is held by the pfet mirror of the core.
 Each mirror unit is a 72/0.35 pfet on its own res_high_po source resistor,
 which divides the unit's threshold mismatch by about 3 while the mirror
 input keeps 0.46 V at ss_cold, and the bank's sink unit is twice the area
-that output-to-output matching needs. The sigma of the current at the two
-extreme corners fell from 1.7% to 0.71% at ss_rlow and 0.80% at ff_rhigh.
-`make contributions` splits that sigma by device group (datasheet, section
-6.1), and design failure 1.14 gives the attempts.
+that output-to-output matching needs. The sigma of the untrimmed current is
+0.62% at ss_rlow and 0.64% at ff_rhigh in the release run, against 1.7%
+before that repair. `make contributions` split that sigma by device group
+before the trim was added (datasheet, section 7.1), and design failure 1.14
+gives the attempts.
 
 The drift bench also prints the temperature of the current's extreme
 (vertex_c), 26 C at tt, -19 C at ff_rhigh and 71 C at ss_rlow. Design
@@ -113,25 +164,29 @@ failure 1.7 gives the attempts to centre it, and 1.8 the split of the
 current spread between ff_rhigh and ss_rlow. The sheet resistance of the
 string accounts for 73% of that spread on a logarithmic scale, the shift of
 the ZTC voltage with the transistor corner for 19%, and the drift within the
-two corners for 8%.
+two corners for 8%. The trim takes that spread up after the loop.
 
-The drawn core occupies 105.8 um by 216.9 um (22,926 um² from the LVS
+The drawn core occupies 111.06 um by 209.67 um (23,274 um² from the LVS
 check), most of it taken by the mirror's source resistors. Its
 configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
-core_drift. Both configurations end with SIGNOFF PASS under `--release`.
-signoff/pending holds the two stretch rows, which are missed and gate
-nothing, and the second planted fault in a circuit that the specification
-asks for, which is to come with the trim DAC. Three planted faults are caught. A cascode-bias diode drawn short in
-the output bank fails regulation, a string cascode drawn to D in the core's
-layout moves the model's fitted current above 13 uA, and a string cascode
-wired to the bank in the core's layout fails LVS.
+core_drift, and signoff/ztcbias.toml ends with SIGNOFF PASS under
+`--release`. The trim DAC, the bank, the ready detector and the enable
+buffer are simulated as schematics, and signoff/pending lists them with the
+macro as the blocks still to draw, with their locked limits and rows. It
+also holds the two stretch rows, which are missed and gate nothing. Four
+planted faults are caught. A cascode-bias diode drawn short in the output
+bank fails regulation, a DAC finger drawn on the wrong bit fails
+trim_step_min and, through the model's fit to the DAC, model_step_min, a
+string cascode drawn to D in the core's layout moves the model's fitted
+current above 13 uA, and a string cascode wired to the bank in the core's
+layout fails LVS.
 
 The shortest bench of each block was also run at 11 crossings of the
-specification's ranges (`make crossings`, outside CI). Every binding limit
-is met there. At slow devices, low resistors and 125 C the core reaches a
-second operating point at 1.55 V, 50 mV below the supply range (design
-failure 1.16). The crossing results (Crossing cases, section 1) give the
-cases and figures.
+specification's ranges (`make crossings`, outside CI), before the trim was
+added. Every binding limit was met there. At slow devices, low resistors
+and 125 C the core reaches a second operating point at 1.55 V, 50 mV below
+the supply range (design failure 1.16). The crossing results (Crossing
+cases, section 1) give the cases and figures.
 
 ## 4 Use
 
@@ -161,7 +216,7 @@ The project's folders are listed below.
 
 | Folder     | Contents                                                        |
 |------------|-----------------------------------------------------------------|
-| cells/     | the four blocks and the top cell                                |
+| cells/     | the five blocks and the top cell                                |
 | layout/    | Magic script of the core and the script of its picture          |
 | benches/   | ngspice decks and Python measurement scripts, the model bench   |
 | model/     | Verilog-A model, its fit to block simulations and its map       |

@@ -479,7 +479,7 @@ and closed otherwise. The cases below follow.
      - The latches follow the pins, and the outputs are off.
    * - EN rising
      - The code on the pins is loaded, and held from the injector's release,
-       before the outputs start to move.
+       at 21 to 60% of M_F's final current, before the outputs settle.
    * - TRIM written while EN is high
      - The latches are closed, so the outputs do not move and READY stays
        high. The new code is loaded at the next EN cycle.
@@ -794,9 +794,9 @@ mismatch sigma to 1% at typical.
 7 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run --release`` on signoff/ztcbias.toml
-at this revision, and core_drift from ``signoff run`` on
-signoff/ztc_core.toml (section 10.5). Every row of the
+The figures below come from ``signoff run --release`` on
+signoff/ztcbias.toml and signoff/ztc_core.toml at this revision
+(section 10.5). Every row of the
 macro runs on the extracted netlist of the drawn core, with the enable
 buffer, the trim DAC, the bank and the ready detector as schematics with
 estimated wire loads. The rows whose source is the model come from the
@@ -1145,9 +1145,9 @@ garbled simulation output.
 
 The model bench compiles the module into its run folder, then sweeps the
 model and the whole macro from -40 to 125 C at tt, with the outputs loaded
-as in section 3, in 5 C steps at code 0 and in 15 C steps at codes -64, -1,
-+1 and +63, with the macro's latches held open. It also steps the model over
-every code at 27 C and 1.8 V. The agreement is listed below, against the
+as in section 3, in 5 C steps at code 0, and compares both at 27 C at
+codes -64, -1, +1 and +63, with the macro's latches held open. It also
+steps the model over every code at 27 C and 1.8 V. The agreement is listed below, against the
 transistors of the same run, the steps against the trim bench at tt.
 
 .. list-table::
@@ -1162,8 +1162,9 @@ transistors of the same run, the steps against the trim bench at tt.
      - 0.034%
      - reference
      - 1%
-   * - Largest output current error, codes -64, -1, 0, +1 and +63
-     - 0.105%
+   * - Largest output current error, code 0 over temperature and codes
+       -64, -1, +1 and +63 at 27 C
+     - 0.079%
      - reference
      - 1%
    * - Drift, -40 to 125 C, code 0
@@ -1326,12 +1327,10 @@ layout_wrong_branch in the run of signoff/ztc_core.toml.
 10.5 Release runs
 =================
 
-``signoff run --release`` was run on signoff/ztcbias.toml at this
-revision, and every figure of sections 4, 5, 7, 8 and 9 but core_drift
-comes from it, except where a section names an older run. The records of
-signoff/ztc_core.toml, the core's own row core_drift and its DRC and LVS,
-come from ``signoff run`` on the redrawn core, without ``--release``. The
-last lines of both runs are given below.
+``signoff run --release`` was run on signoff/ztc_core.toml and then on
+signoff/ztcbias.toml at this revision. Every figure of sections 4, 5, 7, 8
+and 9 comes from them, except where a section names an older run. The last
+lines of both runs are given below.
 
 ::
 

@@ -64,8 +64,7 @@ and 1.8 V to the code nearest 10.1 uA (datasheet, section 5).
 
 The table below gives the worst figure of each row over the five corners of
 the specification, at code 0, from `signoff run --release` on
-signoff/ztcbias.toml at this revision, and core_drift from `signoff run` on
-signoff/ztc_core.toml. Every row runs on the extracted netlist of the drawn
+signoff/ztcbias.toml and signoff/ztc_core.toml at this revision. Every row runs on the extracted netlist of the drawn
 core with the other four blocks as schematic, with kit junction areas and
 estimated wire loads. Mismatch rows use 30 fixed-seed samples at tt, except
 the project's rows of the absolute current, which use 30 samples at
@@ -112,7 +111,7 @@ except the stretch row wakeup_fast, which gates nothing.
 | overshoot_mismatch   | ≤ 10 %           | 0.00001 %      | tt, sample 19           |
 | model_drift          | ≤ 6 %            | 2.19 %         | tt                      |
 | model_iout_low, model_iout_high | 7.0 to 13.0 uA | 9.37 to 9.58 uA | tt      |
-| model_trim           | ≤ 1 %            | 0.105 %        | tt, five codes          |
+| model_trim           | ≤ 1 %            | 0.079 %        | tt, five codes          |
 | model_step_max, model_step_min | 0.01 to 1.5 % | 0.71 to 0.79 % | tt        |
 
 The trim rows are listed below from the same run. The search runs at 27 C
@@ -169,7 +168,7 @@ two corners for 8%. The trim takes that spread up after the loop.
 The drawn core occupies 111.06 um by 209.67 um (23,274 um² from the LVS
 check), most of it taken by the mirror's source resistors. Its
 configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
-core_drift, and signoff/ztcbias.toml ends with SIGNOFF PASS under
+core_drift, and both configurations end with SIGNOFF PASS under
 `--release`. The trim DAC, the bank, the ready detector and the enable
 buffer are simulated as schematics, and signoff/pending lists them with the
 macro as the blocks still to draw, with their locked limits and rows. It

@@ -29,8 +29,9 @@ xmthc  TD  NCASC XT  VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1   ad=0.812 as=0.812 p
 xmths  XT  NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
 * The output is 10% narrower than the diode in the same bin, so ITHR is
-* 0.90 of the copy. 2 um long keeps TD above 0.5 V at ss_cold, and 40 um2
-* of gate keeps the ratio's sigma near 2% against READY's 10% margin.
+* 0.90 of the copy. 2 um long keeps TD at 0.38 V or more at ss_cold, where
+* the copy's cascode needs about 0.3 V, and 40 um2 of gate keeps the
+* ratio's sigma near 2% against READY's 10% margin.
 xmtd   TD  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
 xmto   CMP TD    VDD VDD sky130_fd_pr__pfet_01v8 w=18  l=2   ad=5.22  as=5.22  pd=36.58 ps=36.58
 

@@ -631,3 +631,16 @@ discharge of that gate, so the wake-up at ss_cold and code 0 went from
 units charge NGATE, and the wake-up there takes 3.64 us at ss_cold, against
 5 us. Both stay inside the limit, so nothing was changed, and the stretch
 row wakeup_fast stays missed.
+
+1.24 The model's READY at the enable edge
+=========================================
+
+With the threshold now taken from the trimmed reference, the model first
+compared the lagged replica with ready_threshold times the unlagged copy
+as a difference. At the enable edge both are zero, so READY sat at mid
+level (0.84 V at tt) for the first nanoseconds. The model now compares the
+ratio of the two, with the copy held above a millionth of its final
+current, and the edge is clean. The fit of ready_threshold met a related
+trap: pulling the replica's gate low flips READY, but past the flip the
+comparator's load holds the replica's current, so the fit reads the ratio
+only up to the first point with READY high and interpolates there.

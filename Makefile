@@ -35,11 +35,16 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Core layout
+# Layout
 # ------------------------------------------------------------------------------
 
+# every block script in layout/, each sourcing layout/draw.tcl
+BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ztc_core.tcl
+	@for block in $(BLOCKS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl || exit 1; \
+	done
 
 # regenerates the committed doc/ztc_core_layout.png from the built GDS
 layout-picture: layout

@@ -15,8 +15,4 @@ xmn1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 xmp2 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-* estimated routing to every block, removed once drawn
-cw_enb ENB VSS 20f
-cw_eni ENI VSS 30f
 .ends en_buf

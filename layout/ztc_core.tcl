@@ -143,171 +143,15 @@ set probes {D T PIN PCB}
 # Rules
 # ------------------------------------------------------------------------------
 
-set grid         0.005
+set top ztc_core
+source [file join [file dirname [info script]] draw.tcl]
+
 set item_gap     1.4
 set track_pitch  0.8
 set track_width  0.4
 set channel_edge 0.7
 set channel_min  1.8
 set trunk_pitch  0.8
-set via1_size    0.26
-set via2_size    0.28
-
-# ------------------------------------------------------------------------------
-# Drawing
-# ------------------------------------------------------------------------------
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
-}
-
-proc area {x0 y0 x1 y1} {
-    box [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
-        [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# centres go on the grid first, so that a rounded via keeps its size
-proc square {layer x y size} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# The m1 pad is stretched along LONG, so the via meets m1's end-of-line enclosure.
-proc via1 {x y long} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    set half [expr {$::via1_size / 2.0}]
-    set extra [expr {$half + 0.03}]
-    if {$long eq "y"} {
-        rect m1 [expr {$x - $half}] [expr {$y - $extra}] [expr {$x + $half}] [expr {$y + $extra}]
-    } else {
-        rect m1 [expr {$x - $extra}] [expr {$y - $half}] [expr {$x + $extra}] [expr {$y + $half}]
-    }
-    rect m2 [expr {$x - $half}] [expr {$y - $extra}] [expr {$x + $half}] [expr {$y + $extra}]
-    square via1 $x $y $::via1_size
-}
-
-proc via2 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    set half [expr {$::via2_size / 2.0}]
-    rect m2 [expr {$x - $half}] [expr {$y - $half - 0.06}] [expr {$x + $half}] [expr {$y + $half + 0.06}]
-    square m3 $x $y $::track_width
-    square via2 $x $y $::via2_size
-}
-
-proc mcon {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    square mcon $x $y 0.17
-}
-
-# ------------------------------------------------------------------------------
-# Device cells
-# ------------------------------------------------------------------------------
-# Every generated cell is probed once for the places that the wiring lands on.
-
-box 0 0 1um 1um
-set unit [expr {1.0 / [lindex [box values] 2]}]
-
-proc extent {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[llength $found] != 4 || [lindex $found 0] == [lindex $found 2]} {
-        error "no $layer in [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]"
-    }
-    return [lmap value $found {expr {$value * $::unit}}]
-}
-
-proc generate {generator parameters} {
-    load ztc_core
-    set before [cellname list children ztc_core]
-    box 0 0 0 0
-    magic::gencell sky130::$generator scratch {*}$parameters
-    set after [cellname list children ztc_core]
-    select cell scratch
-    delete
-    foreach cell $after {
-        if {$cell ni $before} {
-            load $cell
-            select top cell
-            set bounds [lmap value [box values] {expr {$value * $::unit}}]
-            return [list $cell $bounds]
-        }
-    }
-    error "$generator drew no new cell"
-}
-
-proc mos_cell {model w l gate_side} {
-    set key [list $model $w $l $gate_side]
-    if {[info exists ::cell_of($key)]} {return $::cell_of($key)}
-    set parameters [sky130::sky130_fd_pr__${model}_01v8_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf 1
-    dict set parameters topc [expr {$gate_side eq "top"}]
-    dict set parameters botc [expr {$gate_side eq "bottom"}]
-    lassign [generate sky130_fd_pr__${model}_01v8 $parameters] cell bounds
-    lassign $bounds x0 y0 x1 y1
-    set tap [expr {$model eq "pfet" ? "nsc" : "psc"}]
-    set top_ring [extent $tap -0.01 0 0.01 $y1]
-    set bottom_ring [extent $tap -0.01 $y0 0.01 0]
-    set side_ring [extent $tap $x0 -0.01 0 0.01]
-    set ring_top [expr {([lindex $top_ring 1] + [lindex $top_ring 3]) / 2}]
-    set ring_bottom [expr {([lindex $bottom_ring 1] + [lindex $bottom_ring 3]) / 2}]
-    set ring_left [expr {([lindex $side_ring 0] + [lindex $side_ring 2]) / 2}]
-    if {$gate_side eq "top"} {
-        set pad [extent polycont -0.01 0 0.01 $y1]
-    } else {
-        set pad [extent polycont -0.01 $y0 0.01 0]
-    }
-    set left [extent m1 $x0 -0.01 -0.01 0.01]
-    set right [extent m1 0.01 -0.01 $x1 0.01]
-    set ::geometry($cell) [dict create bounds $bounds \
-        ring_top $ring_top ring_bottom $ring_bottom ring_left $ring_left \
-        pad [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}] \
-        left [expr {([lindex $left 0] + [lindex $left 2]) / 2}] \
-        right [expr {([lindex $right 0] + [lindex $right 2]) / 2}]]
-    set ::cell_of($key) $cell
-    return $cell
-}
-
-proc res_cell {model w l count} {
-    set key [list $model $l $count]
-    if {[info exists ::cell_of($key)]} {return $::cell_of($key)}
-    set parameters [sky130::sky130_fd_pr__res_high_po_${model}_defaults]
-    dict set parameters l $l
-    dict set parameters nx $count
-    lassign [generate sky130_fd_pr__res_high_po_$model $parameters] cell bounds
-    lassign $bounds x0 y0 x1 y1
-    set pitch [expr {$w + 0.48}]
-    set first [expr {-($count - 1) * $pitch / 2.0}]
-    set top_ring [extent psc [expr {$first - 0.01}] 0 [expr {$first + 0.01}] $y1]
-    set bottom_ring [extent psc [expr {$first - 0.01}] $y0 [expr {$first + 0.01}] 0]
-    set side_ring [extent psc $x0 -0.01 $first 0.01]
-    set top_head [extent m1 [expr {$first - 0.01}] 0 [expr {$first + 0.01}] [expr {$y1 - 0.45}]]
-    set bottom_head [extent m1 [expr {$first - 0.01}] [expr {$y0 + 0.45}] [expr {$first + 0.01}] 0]
-    set ring_top [expr {([lindex $top_ring 1] + [lindex $top_ring 3]) / 2}]
-    set ::geometry($cell) [dict create bounds $bounds pitch $pitch first $first \
-        ring_top $ring_top \
-        ring_bottom [expr {([lindex $bottom_ring 1] + [lindex $bottom_ring 3]) / 2}] \
-        ring_left [expr {([lindex $side_ring 0] + [lindex $side_ring 2]) / 2}] \
-        head_top [list [lindex $top_head 1] [lindex $top_head 3]] \
-        head_bottom [list [lindex $bottom_head 1] [lindex $bottom_head 3]]]
-    set ::cell_of($key) $cell
-    return $cell
-}
 
 # ------------------------------------------------------------------------------
 # Items
@@ -660,9 +504,7 @@ for {set row 0} {$row < $row_count} {incr row} {
             set id $name
             for {set n 2} {$id in $placed} {incr n} {set id ${name}_$n}
             lappend placed $id
-            box 0 0 0 0
-            getcell $cell child 0 0 parent [on_grid [expr {$x + $cx}]]um [on_grid [expr {$y + $cy}]]um
-            identify $id
+            place $cell $id [expr {$x + $cx}] [expr {$y + $cy}]
         }
         foreach shape [dict get $item paint] {
             lassign $shape layer x0 y0 x1 y1
@@ -747,13 +589,5 @@ foreach net [concat $ports $probes] {
     }
 }
 
-select top cell
-drc check
-drc catchup
-set width [on_grid [expr {[box width] * $unit}]]
-set height [on_grid [expr {[box height] * $unit}]]
-puts "ztc_core: $width x $height um, Magic DRC errors [drc list count total]"
-
-file mkdir build/layout
-gds write build/layout/ztc_core.gds
+finish
 quit -noprompt

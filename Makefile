@@ -15,7 +15,7 @@ RECORDS    := build/signoff
 RUN        ?= make signoff
 
 CROSSINGS        := crossings/ztcbias.toml
-CROSSING_BENCHES := drift regulation wakeup powerdown startup
+CROSSING_BENCHES := drift regulation wakeup powerdown startup headroom
 CROSSING_CASES   := ss_cold_1v6,ss_cold_2v0,ff_hot_1v6,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,sf_cold,sf_hot,fs_cold,fs_hot
 
 # The command benches run python3 from PATH, which must find numpy.

@@ -79,6 +79,32 @@ def drain_current(device):
     return f"@m.xcore.{instance}.m{model}[id]"
 
 
+def ready_devices(netlist):
+    """Instances of the ready detector's replica sink (gate on RG) and threshold copy (gate on NGATE).
+
+    They are found by their nets, since an extracted netlist renumbers its
+    devices. The lag capacitor also has its gate on RG, but both its
+    diffusions are on VSS.
+    """
+    first, last = spice.subckt_span(netlist, "ready_det")
+    replica, copy = [], []
+    for line in netlist.splitlines()[first + 1:last]:
+        tokens = [token.lower() for token in line.split()]
+        if len(tokens) < 6 or tokens[5] != "sky130_fd_pr__nfet_01v8":
+            continue
+        drain, gate, source = tokens[1:4]
+        if "vss" not in (drain, source) or drain == source:
+            continue
+        if gate == "rg":
+            replica.append(tokens[0])
+        elif gate == "ngate":
+            copy.append(tokens[0])
+    if len(replica) != 1 or len(copy) != 1:
+        raise spice.BenchError("ready_det needs one replica sink on RG and one threshold copy on NGATE")
+    return (f"@m.xready.{replica[0]}.msky130_fd_pr__nfet_01v8[id]",
+            f"@m.xready.{copy[0]}.msky130_fd_pr__nfet_01v8[id]")
+
+
 # ------------------------------------------------------------------------------
 # Macro wiring
 # ------------------------------------------------------------------------------
@@ -396,20 +422,16 @@ set wr_vecnames
 """
 
 
-REPLICA = "@m.xready.xmreps.msky130_fd_pr__nfet_01v8[id]"
-COPY    = "@m.xready.xmths.msky130_fd_pr__nfet_01v8[id]"
-
-
-def ready_threshold_deck(settings, netlist_path, wiring, ibank, icasc):
+def ready_threshold_deck(settings, netlist_path, wiring, ibank, icasc, replica, copy):
     pull = """
 * pulls the replica's gate below NGATE, so that the replica falls under the copy
 ipull  xready.rg  0  0
 """
-    control = f"""save v(ready) {REPLICA} {COPY}
+    control = f"""save v(ready) {replica} {copy}
 dc ipull {PULL_SPAN * ibank:.6e} 0 {-PULL_STEP * ibank:.6e}
 let ready = v(ready)
-let replica = {REPLICA}
-let copy = {COPY}
+let replica = {replica}
+let copy = {copy}
 wrdata threshold.txt ready replica copy"""
     return ready_deck(settings, netlist_path, wiring, "{vdd}", f"{ibank:.6e}", f"{icasc:.6e}", pull,
                       control)
@@ -620,7 +642,8 @@ def main():
 
     # ready detector alone, fed by the bank
     spice.run(folder, "ready_threshold",
-              ready_threshold_deck(settings, netlist_path.name, wiring, ibank, icasc))
+              ready_threshold_deck(settings, netlist_path.name, wiring, ibank, icasc,
+                                   *ready_devices(netlist)))
     threshold = fit.load(folder / "threshold.txt", ["ready", "replica", "copy"])
     params.update(fit.fit_ready_threshold(threshold["replica"], threshold["copy"],
                                           threshold["ready"], vdd))

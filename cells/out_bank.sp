@@ -88,16 +88,4 @@ xms33 X3    NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=7.9 l=8.6 ad=2.291 as=2.291 
 * long switches keep their leakage off NGATE at 125 C
 xmoffg NGATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmoffc NCASC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* estimated routing, removed once drawn
-cw_ngate NGATE VSS 50f
-cw_ncasc NCASC VSS 30f
-cw_iout0 IOUT0 VSS 20f
-cw_iout1 IOUT1 VSS 20f
-cw_iout2 IOUT2 VSS 20f
-cw_iout3 IOUT3 VSS 20f
 .ends out_bank

@@ -8,12 +8,16 @@
 * Replica gate lag
 * ------------------------------------------------------------------------------
 
-* 0.45 MOhm into 0.7 pF and the replica's gate, a time constant near
+* 0.51 MOhm as drawn into 0.7 pF and the replica's gate, a time constant near
 * 0.5 us at tt. READY rises once the replica has come within 10% of its
 * final current, 3.4 us after EN at tt, and the core settles within 1% in
 * 3.0 us at the slowest corner. The lag charges through NGATE and starves
 * the bank diode while it does, so C is kept small.
-xrlag  NGATE RG  VSS sky130_fd_pr__res_high_po w=0.35 l=480
+* Written as Magic extracts the drawn array, which folds the 480 um into 32
+* segments of 15 um. LVS merges the series segments into this one device of
+* the same total length. The segments' heads add 30 kOhm (6%), which only
+* the extracted netlist carries.
+xrlag  NGATE RG  VSS sky130_fd_pr__res_high_po_0p35 l=480
 xclag  VSS   RG  VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=13 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * Every wake-up restarts the delay from zero.
@@ -61,13 +65,4 @@ xmn1   SN    CMP   VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203
 xmn2   READY CMP   SN  VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmn3   SN    READY VDD VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* estimated routing, removed once drawn
-cw_rg    RG    VSS 10f
-cw_cmp   CMP   VSS 20f
-cw_td    TD    VSS 10f
-cw_ready READY VSS 20f
 .ends ready_det

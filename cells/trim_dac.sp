@@ -241,16 +241,4 @@ xmdt   DMP    VSS    FT     VDD  sky130_fd_pr__pfet_01v8_lvt  w=6 l=0.5 ad=1.74 
 xmdp0  DMP    DMP    VSS    VSS  sky130_fd_pr__nfet_01v8      w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 xmdp1  DMP    DMP    VSS    VSS  sky130_fd_pr__nfet_01v8      w=7.9 l=8.6 ad=2.291 as=2.291 pd=16.38 ps=16.38
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* estimated routing, removed once drawn
-cw_lin   LIN   VSS 30f
-cw_seg0  ISEG0 VSS 20f
-cw_seg1  ISEG1 VSS 20f
-cw_seg2  ISEG2 VSS 20f
-cw_seg3  ISEG3 VSS 20f
-cw_ngate NGATE VSS 20f
-cw_dmp   DMP   VSS 20f
 .ends trim_dac

@@ -1,13 +1,21 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# picture.py  Renders the core's GDS to the PNG in doc/
+# picture.py  Renders drawn blocks' GDS to a PNG in doc/
 # ------------------------------------------------------------------------------
-# Makes doc/ztc_core_layout.png, which is generated and committed with this
-# script: python3 layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
+# Makes doc/ztc_core_layout.png and doc/blocks_layout.png, which are generated
+# and committed with this script:
+#   python3 layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
+#   python3 layout/picture.py build/layout/{out_bank,trim_dac,ready_det,en_buf}.gds doc/blocks_layout.png
+# Several blocks are set side by side, bottoms in line, in the order given.
 
 import sys
+import tempfile
+from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
+
+GAP_UM = 8.0
 
 PIXELS = 900
 
@@ -25,8 +33,32 @@ LAYERS = [
 ]
 
 
+def side_by_side(paths, folder):
+    """One GDS in FOLDER holding every block of PATHS as a cell, placed in a row."""
+    merged = db.Layout()
+    top = merged.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        block = db.Layout()
+        block.read(path)
+        source = block.top_cell()
+        target = merged.create_cell(source.name)
+        target.copy_tree(source)
+        box = target.dbbox()
+        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(target.cell_index(), shift))
+        x += box.width() + GAP_UM
+    out = str(Path(folder) / "blocks.gds")
+    merged.write(out)
+    return out
+
+
 def main():
-    gds, png = sys.argv[1:3]
+    *sources, png = sys.argv[1:]
+    if not sources:
+        sys.exit("usage: picture.py GDS [GDS ...] PNG")
+    folder = tempfile.TemporaryDirectory()
+    gds = sources[0] if len(sources) == 1 else side_by_side(sources, folder.name)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -42,9 +74,9 @@ def main():
         node.dither_pattern = pattern
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     height = int(PIXELS * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(png, PIXELS, height)
 
 

@@ -12,7 +12,7 @@ set low_tap      10
 set low_count    1
 set string_count 20
 set string_l     23.65
-set rf_segments  4
+set rf_segments  6
 set rf_l         19.1
 
 #            name    model  w     l     left   gate   right
@@ -23,7 +23,6 @@ set devices {
              xmfb    nfet   1.2   4.5   PCB    D      SFB
              xcd1    nfet   16    20    VSS    D      VSS
              xcd2    nfet   16    20    VSS    D      VSS
-             xcd3    nfet   16    20    VSS    D      VSS
              xmpi    pfet   72    0.35  PXI    PIN    PSI
              xmci    pfet   8     1     PXI    PCB    PIN
              xmpb    pfet   2     3     PCB    PCB    PSCB
@@ -70,20 +69,20 @@ foreach {name model w l left gate right} $devices {
 # degeneration of the pfet mirror, one segment each
 #            name    model  w     l      top    bottom
 set resistors {
-             xrpi    0p69   0.69  100    VDD    PSI
-             xrpd    0p69   0.69  100    VDD    PSD
-             xrpc    0p69   0.69  100    VDD    PSC
-             xrcb    0p69   0.69  100    VDD    PSCB
-             xrpt1   0p69   0.69  100    VDD    PST1
-             xrpt2   0p69   0.69  100    VDD    PST2
-             xrpt3   0p69   0.69  100    VDD    PST3
-             xrpt4   0p69   0.69  100    VDD    PST4
-             xrpb1   0p69   0.69  100    VDD    PSB1
-             xrpb2   0p69   0.69  100    VDD    PSB2
-             xrpb3   0p69   0.69  100    VDD    PSB3
-             xrpb4   0p69   0.69  100    VDD    PSB4
-             xrpb5   0p69   0.69  100    VDD    PSB5
-             xrpb6   0p69   0.69  100    VDD    PSB6
+             xrpi    0p69   0.69  50     VDD    PSI
+             xrpd    0p69   0.69  50     VDD    PSD
+             xrpc    0p69   0.69  50     VDD    PSC
+             xrcb    0p69   0.69  50     VDD    PSCB
+             xrpt1   0p69   0.69  50     VDD    PST1
+             xrpt2   0p69   0.69  50     VDD    PST2
+             xrpt3   0p69   0.69  50     VDD    PST3
+             xrpt4   0p69   0.69  50     VDD    PST4
+             xrpb1   0p69   0.69  50     VDD    PSB1
+             xrpb2   0p69   0.69  50     VDD    PSB2
+             xrpb3   0p69   0.69  50     VDD    PSB3
+             xrpb4   0p69   0.69  50     VDD    PSB4
+             xrpb5   0p69   0.69  50     VDD    PSB5
+             xrpb6   0p69   0.69  50     VDD    PSB6
 }
 foreach {name model w l top bottom} $resistors {
     set resistor($name) [list $model $w $l $top $bottom]
@@ -134,7 +133,7 @@ set rows [list \
                xmsp xmip xmsu xmepg xmsn xmsd xmin xmend] \
     up   [list [list group $cascode] xmpb xcd1 xcd2] \
     down [list [list group $ztc] xmf xmfb] \
-    up   [list string [list rf SF] [list rf SFB] [list rf SSN] xcd3]]
+    up   [list string [list rf SF] [list rf SFB] [list rf SSN]]]
 
 set ports  {VDD VSS ENI ENB IBASE ISEG0 ISEG1 ISEG2 ISEG3 ICASC SUG}
 set probes {D T PIN PCB}

@@ -46,9 +46,12 @@ layout:
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl || exit 1; \
 	done
 
-# regenerates the committed doc/ztc_core_layout.png from the built GDS
+# regenerates the committed doc/ztc_core_layout.png and doc/blocks_layout.png
+# from the built GDS
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/out_bank.gds build/layout/trim_dac.gds \
+	  build/layout/ready_det.gds build/layout/en_buf.gds doc/blocks_layout.png
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -107,6 +110,10 @@ plots: $(VENV)/installed
 	$(PYTHON) doc/characteristics.py --run "$(RUN)" \
 	  signoff/ztcbias.toml=$(RECORDS)/ztcbias/spec/values.csv \
 	  signoff/ztc_core.toml=$(RECORDS)/ztc_core/spec/values.csv \
+	  signoff/out_bank.toml=$(RECORDS)/out_bank/spec/values.csv \
+	  signoff/ready_det.toml=$(RECORDS)/ready_det/spec/values.csv \
+	  signoff/en_buf.toml=$(RECORDS)/en_buf/spec/values.csv \
+	  signoff/trim_dac.toml=$(RECORDS)/trim_dac/spec/values.csv \
 	  --out doc/characteristics.rst \
 	  --card $(RECORDS)/ztcbias/spec/model/tt/ztcbias_fit.model --parameters doc/model_parameters.rst \
 	  --corners wakeup_all,ready_fast --corners-out doc/corners.rst

@@ -12,9 +12,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+MACRO_SOURCE = "every block extracted"
 SOURCES = {
-    "ztcbias": "extracted core, other blocks schematic",
+    "ztcbias": MACRO_SOURCE,
     "ztc_core": "extracted core alone",
+    "en_buf": "every block extracted, buffer's configuration",
+    "out_bank": "every block extracted, bank's configuration",
+    "ready_det": "every block extracted, detector's configuration",
+    "trim_dac": "every block extracted, DAC's configuration",
 }
 MODEL_SOURCE = "model"
 AGREEMENT_SOURCE = "model against extracted core"
@@ -111,7 +116,7 @@ def summary(row, figures):
 def source(config, row):
     if row["figure"].startswith("model."):
         return AGREEMENT_SOURCE if row["figure"] == "model.error_pct" else MODEL_SOURCE
-    return SOURCES.get(Path(config).stem, "extracted core, other blocks schematic")
+    return SOURCES.get(Path(config).stem, MACRO_SOURCE)
 
 
 def limit_text(row):

@@ -299,3 +299,67 @@ give what was met while building it.
        range of 0.50 to 1.49 of it.
      - trim_margin, trim_step_max and trim_step_min in 30 samples
 
+
+=====================================================
+5 Review of the accurate core and of the drawing plan
+=====================================================
+
+The core that holds the absolute current at 3 sigma and the plan to draw
+every block were reviewed from netlists, waveforms and layout, at the
+locked corners and through supply dips. The rows below are the findings
+that this landing answers. Design failures 1.25 and 1.26 give the
+attempts. Every figure named is from `signoff run` on the configuration
+named, with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - At ss devices, low resistors and 125 C the loop leaves its working
+       point below 1.55 V, with 12.64 uA at 1.6 V, 13.11 uA at 1.55 V and
+       15.26 uA at 1.5 V, and READY high.
+     - serious
+     - Source resistors at half length, which gives the string top 65 mV,
+       M_F's degeneration raised to about 120 kOhm, which caps the input
+       current and holds D about as high as the string top, and two C_D
+       units instead of three to keep the wake-up.
+     - headroom_state and headroom at every corner and at -40, 27 and
+       125 C (signoff/ztcbias.toml), and the headroom bench at every case
+       of make crossings
+   * - 26
+     - The first headroom fix, low-threshold mirror units, breaks the range.
+       Their threshold is not in the string top's ceiling, and at ff, high
+       resistors and 125 C a unit with its gate at VDD still carries as
+       much as the loop asks.
+     - serious
+     - Low-threshold units were not used. The fix acts on the source drop
+       and on M_F's current, as in the row above.
+     - headroom and headroom_state, regulation at ff_rhigh
+       (signoff/ztcbias.toml)
+   * - 27
+     - The core's layout script had grown its own channel router, which
+       four more blocks drawn the same way would each carry.
+     - moderate
+     - The device, via and label procedures are in one small file,
+       layout/draw.tcl, which every block's script sources. Each script
+       keeps its own device table, placement and wires. No track
+       assignment is shared.
+     - read at this review; the core's drawing is unchanged by the move
+       (the GDS compared equal, layer by layer) and signoff/ztc_core.toml
+       passes
+   * - 28
+     - The sensitive node is the ready detector's lagged gate RG
+       (0.45 MOhm into about 1.1 pF), not NGATE: 2.5 fF from a pin that
+       swings 1.4 V moves the replica by 4%.
+     - moderate
+     - The detector is drawn with RG and the lag resistor at one end and
+       every swinging net at the other. RG's extracted coupling to
+       swinging nets is about 0.11 fF in all.
+     - ready_det_early (signoff/ready_det.toml) and ready_early and
+       ready_mismatch (signoff/ztcbias.toml), with the detector extracted

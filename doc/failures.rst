@@ -644,3 +644,88 @@ current, and the edge is clean. The fit of ready_threshold met a related
 trap: pulling the replica's gate low flips READY, but past the flip the
 comparator's load holds the replica's current, so the fit reads the ratio
 only up to the first point with READY high and interpolates there.
+
+1.25 Second state below the supply range, three attempts
+========================================================
+
+At slow devices, low resistors and 125 C the string top sits near 1.29 V,
+and at 1.6 V the string's cascodes already ran in triode with 0.13 V across
+the source resistors, 0.11 V across the mirror unit and 0.07 V across the
+cascode. Below 1.6 V the string delivered less than its four units' share,
+so the loop raised its current to bring the string top back, and the
+output rose from 12.64 uA at 1.6 V to 15.26 uA at 1.5 V with READY high.
+The headroom bench (a fall from 1.6 to 1.5 V over 100 us, and the
+regulation sweep from 1.55 V) found it at ss_rlow and 125 C only, with
+23.0% and 25.4% against 5% and 1.5%. Three attempts on the schematic
+(`signoff sim ... headroom --schematic` at every corner and at -40, 27 and
+125 C) gave the figures below, each the worst case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - headroom_state
+     - headroom
+     - Case
+   * - M_F's degeneration 1.5 times (120 kOhm)
+     - 10.5%
+     - 3.08%
+     - ss_rlow, -40 C
+   * - M_F's degeneration 1.25 times (100 kOhm)
+     - 6.7%
+     - 3.55%
+     - ss_rlow, 125 C
+   * - source resistors at half length (50 um)
+     - 3.4%
+     - 1.64%
+     - ss_rlow, 125 C
+   * - both, 50 um and 120 kOhm
+     - 1.51%
+     - 0.68%
+     - ss_rlow, -40 C and 125 C
+
+The degeneration alone caps the runaway when hot, but when cold M_F's gate
+then needs more than the D load can give at 1.5 V, and the current falls
+instead. The short resistors alone leave a second operating point at 1.5 V
+(16.3 uA from a fresh operating point), although the slow fall stays on the
+first. Together the shorter resistors give the string 65 mV and the larger
+degeneration holds D about as high as the string top, so both lose
+headroom together. The larger degeneration slowed the wake-up at ss_cold
+from 4.18 to 5.11 us on the schematic, since it lowers the loop's gain,
+and it also raised the phase margin to 78 deg, so one of the three C_D units
+was removed. That gives 3.75 us and 73 deg on the schematic, and 2.95 us on
+the extracted macro. The shorter resistors divide each unit's threshold
+mismatch by about 2 instead of 3 (design failure 1.16), so the current's
+mismatch rows lost margin: iout_low_mc 7.14 uA and iout_high_mc 12.91 uA on
+the schematic in 30 samples, against 7.0 and 13.0 uA. The core shrank from
+23,274 to 19,574 um² with the shorter resistor arrays and one C_D unit
+fewer.
+
+1.26 Drawing the bank, ready detector, DAC and enable buffer
+============================================================
+
+Each block was drawn from the shared device procedures and checked with
+the sign-off's DRC and LVS. The faults met are listed below with their fixes.
+
+- Guard rings of devices of two heights cannot share a column, since their
+  contacts do not line up (licon.2, poly spacing and partial overlap of
+  subcells in Magic's rules). The enable buffer, the bank's cascodes and its
+  bias diode keep their own rings, joined by metal.
+- Rings joined only through the well or the substrate fail the LVS check,
+  which asks for metal. Every block ties its rings with m1 rails.
+- A contact placed in the middle of a supply rail, away from any li, left a
+  piece of li under the minimum area (li.6) in the enable buffer.
+- The bank's VDD port had no device and no shape, and LVS refused the
+  unlabelled port. It is a short labelled m3 stub at the block's edge, which
+  the top cell must strap.
+- The DAC met m3 minimum area at its via stacks, nwell spacing between its
+  switch pairs and logic rows (one well now covers them), m1 notches at the
+  finger drain stubs, m3 and m2 spacing between neighbouring lanes, and m4
+  notches at the LIN drop. Each was fixed in the DAC's own script.
+- The ready detector's turned lag resistor was first placed off centre,
+  because its unturned width and height were used, and two m2 shapes of CMP
+  left a 0.135 um notch (met2.2).
+- The lag resistor drawn as 32 segments of 15 um carries 64 heads, which add
+  6% to its value (508 against 479 kOhm at tt). READY comes 50 to 95 ns
+  later than with the schematic's single device, and the schematic says so.

@@ -132,7 +132,7 @@ def test_table_takes_every_row_of_the_trim_in_order():
     assert names.index("trim_error") < names.index("trim_error_mismatch") < names.index("stability_trim")
     line = text[text.index("   * - trim_reload ("):]
     assert line.split("\n")[1:9] == ["     - ≤ 0", "     - 0", "     - 0", "     - 0", "     - tt code=0",
-                                     "     - ", "     - extracted core, other blocks schematic", "     - met"]
+                                     "     - ", "     - every block extracted", "     - met"]
 
 
 # ------------------------------------------------------------------------------

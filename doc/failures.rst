@@ -697,8 +697,9 @@ and it also raised the phase margin to 78 deg, so one of the three C_D units
 was removed. That gives 3.75 us and 73 deg on the schematic, and 2.95 us on
 the extracted macro. The shorter resistors divide each unit's threshold
 mismatch by about 2 instead of 3 (design failure 1.16), so the current's
-mismatch rows lost margin: iout_low_mc 7.14 uA and iout_high_mc 12.91 uA on
-the schematic in 30 samples, against 7.0 and 13.0 uA. The core shrank from
+mismatch rows lost margin: iout_low_mc 7.14 uA and iout_high_mc 12.89 uA in
+30 samples with every block extracted (`signoff run --release`), against
+7.0 and 13.0 uA, where they were 7.23 and 12.86 uA before. The core shrank from
 23,274 to 19,574 um² with the shorter resistor arrays and one C_D unit
 fewer.
 

@@ -10,8 +10,8 @@ The five sign-off corners tie slow process to cold and fast process to hot,
 and set the resistors against the transistors at one temperature each. The
 ZTC voltage, the string's resistance and every device's headroom move on
 their own with process, supply and temperature, so the macro is also run at
-the crossings that those corners leave apart. Every case below is run on the
-extracted core with the other blocks as schematic, outside CI, from
+the crossings that those corners leave apart. Every case below is run with
+every block extracted from its layout, at code 0, outside CI, from
 crossings/ztcbias.toml.
 
 The cases and the reason for each are listed below. Resistors and capacitors
@@ -103,8 +103,9 @@ than 0.1 nA, 0.02 and 0.01 percentage points, all far inside their limits.
 =========
 
 Each block is run by its shortest bench that reaches the figure the
-specification holds it to. The benches are listed below. Each takes seconds
-per case, and the whole run of 11 cases took 4.3 minutes on four cores.
+specification holds it to. The benches are listed below. The whole run of
+11 cases, with the extraction of the five blocks, took about 16 minutes on
+four cores.
 
 .. list-table::
    :header-rows: 1
@@ -131,28 +132,40 @@ per case, and the whole run of 11 cases took 4.3 minutes on four cores.
    * - en_buf
      - powerdown
      - A 20 us transient with EN low gives the supply current.
+   * - ztc_core
+     - headroom
+     - A slow fall of the supply from 1.6 to 1.5 V with EN high shows whether
+       the loop leaves its working point below the range, and dc sweeps of
+       the pin voltage at supplies from 1.55 to 2.0 V give the regulation
+       there.
 
 Note that drift sweeps temperature itself, so its figures depend only on the
-case's process, supply and passives, and regulation sweeps the supply itself,
-so its figures do not depend on the case's supply.
+case's process, supply and passives. Regulation and headroom set the supply
+themselves, so their figures do not depend on the case's supply.
 
 =========
 3 Results
 =========
 
 The figures of every case are given below against the binding limits of the
-specification. The specification binds wake-up only at the slow corner, 1.6 V
-and cold, and power-down only at the fast corner, 2.0 V and 125 C, but both
-are held to their limits at every case here. The drift column also shows the
-stretch limit of 3%, which gates nothing. Every figure comes from the
-extracted core with the other blocks as schematic.
+specification and the project's two headroom rows. The specification binds
+wake-up only at the slow corner, 1.6 V and cold, and power-down only at the
+fast corner, 2.0 V and 125 C, but both are held to their limits at every case
+here. The drift column also shows the stretch limit of 3%, which gates
+nothing. The fall to 1.5 V is headroom_state, the largest change of any
+output as VDD falls from 1.6 to 1.5 V over its value at 1.6 V, and the
+regulation from 1.55 V is headroom, the output change over VDD 1.55 to
+2.0 V and the pin from 0.5 V to VDD. Every figure comes from the run of
+section 5, made on this revision with every block extracted and the DAC at
+code 0.
 
-No binding limit is missed at any case. The stretch limit of drift is missed
-at four cases, as it is at the sign-off corner ff_rhigh.
+No binding limit and no headroom row is missed at any case. The stretch
+limit of drift is missed at the two ff_rhigh cases, as it is at the sign-off
+corner ff_rhigh.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 10 10 11 10 11 11 11
+   :widths: 13 9 8 8 9 8 8 9 9 9 10
 
    * - Case
      - Drift (%)
@@ -163,6 +176,8 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - READY error (%)
      - Power-down (nA)
      - Start-up (uA)
+     - Fall to 1.5 V (%)
+     - Regulation from 1.55 V (%)
    * - Limit
      - 6 (3)
      - 7.0
@@ -172,134 +187,163 @@ at four cases, as it is at the sign-off corner ff_rhigh.
      - 5
      - 500
      - 7.0 to 13.0
+     - 5
+     - 1.5
    * - ss_cold_1v6
-     - 1.48
-     - 9.93
-     - 10.08
-     - 0.23
-     - 3.12
-     - 0.299
-     - 0.04
-     - 9.93
-   * - ss_cold_2v0
-     - 1.57
-     - 9.92
+     - 1.56
+     - 9.91
      - 10.07
      - 0.23
-     - 1.37
-     - 0.264
-     - 0.05
+     - 2.91
+     - 0.123
+     - 0.25
      - 9.93
+     - 0.081
+     - 0.23
+   * - ss_cold_2v0
+     - 1.58
+     - 9.91
+     - 10.07
+     - 0.23
+     - 1.79
+     - 0.128
+     - 0.35
+     - 9.92
+     - 0.081
+     - 0.23
    * - ff_hot_1v6
-     - 2.82
+     - 2.83
      - 8.86
      - 9.12
      - 0.22
-     - 3.13
-     - 0.480
-     - 1.53
+     - 2.79
+     - 0.198
+     - 3.15
      - 8.86
+     - 0.014
+     - 0.22
    * - ss_rlow_cold
-     - 3.37, stretch missed
-     - 12.22
-     - 12.64
+     - 2.91
+     - 12.21
+     - 12.57
      - 0.19
-     - 3.25
-     - 0.370
-     - 0.04
-     - 12.22
-   * - ss_rlow_hot
-     - 3.37, stretch missed
-     - 12.22
-     - 12.64
-     - 1.23
-     - 4.13
-     - 1.91
-     - 1.06
-     - 12.64
-   * - ff_rhigh_cold
-     - 4.28, stretch missed
-     - 7.37
-     - 7.70
-     - 0.35
-     - 2.56
-     - 0.257
-     - 0.04
-     - 7.69
-   * - ff_rhigh_hot
-     - 4.28, stretch missed
-     - 7.37
-     - 7.70
-     - 0.26
-     - 2.87
-     - 0.381
-     - 1.53
-     - 7.37
-   * - sf_cold
-     - 2.58
-     - 8.94
-     - 9.18
-     - 0.27
-     - 3.20
-     - 0.307
-     - 0.04
-     - 9.11
-   * - sf_hot
-     - 2.58
-     - 8.94
-     - 9.18
-     - 0.20
-     - 3.61
-     - 0.628
-     - 1.71
-     - 8.94
-   * - fs_cold
-     - 1.67
-     - 9.82
-     - 9.99
+     - 2.98
+     - 0.154
      - 0.25
+     - 12.21
+     - 1.500
+     - 0.20
+   * - ss_rlow_hot
+     - 2.91
+     - 12.21
+     - 12.57
+     - 0.38
+     - 3.35
+     - 0.783
+     - 2.50
+     - 12.53
+     - 0.497
+     - 0.68
+   * - ff_rhigh_cold
+     - 4.29, stretch missed
+     - 7.37
+     - 7.69
+     - 0.35
+     - 2.72
+     - 0.115
+     - 0.26
+     - 7.69
+     - 0.019
+     - 0.35
+   * - ff_rhigh_hot
+     - 4.29, stretch missed
+     - 7.37
+     - 7.69
+     - 0.26
+     - 2.72
+     - 0.154
+     - 3.15
+     - 7.37
+     - 0.016
+     - 0.26
+   * - sf_cold
      - 2.59
-     - 0.286
-     - 0.04
+     - 8.94
+     - 9.17
+     - 0.27
+     - 3.02
+     - 0.143
+     - 0.24
+     - 9.10
+     - 0.071
+     - 0.27
+   * - sf_hot
+     - 2.59
+     - 8.94
+     - 9.17
+     - 0.20
+     - 3.18
+     - 0.267
+     - 3.48
+     - 8.94
+     - 0.016
+     - 0.20
+   * - fs_cold
+     - 1.80
+     - 9.80
+     - 9.98
+     - 0.25
+     - 2.52
+     - 0.126
+     - 0.26
      - 9.87
+     - 0.017
+     - 0.25
    * - fs_hot
-     - 1.67
-     - 9.82
-     - 9.99
-     - 0.28
-     - 3.30
-     - 0.584
-     - 1.00
-     - 9.82
+     - 1.80
+     - 9.80
+     - 9.98
+     - 0.18
+     - 2.89
+     - 0.236
+     - 2.40
+     - 9.80
+     - 0.025
+     - 0.18
 
-The wake-up's overshoot stays under 0.01% at every case but ss_cold_2v0,
-where it is 5.0%, against the 10% that the project holds at the sign-off
-corners.
+The wake-up's overshoot stays under 0.03% at every case, the largest being
+0.026% at ss_cold_2v0, against the 10% that the project holds at the
+sign-off corners.
 
 ===========
 4 Margins
 ===========
 
-The smallest margins are at ss_rlow_hot, 1.6 V. Its wake-up of 4.13 us is
-the slowest of every case, and READY rises at 3.75 us, before the outputs
-are within 1% but with them within 1.91%, against the 5% that READY
-promises. Its regulation of 1.23% is mostly the supply term (1.13%, against
-0.06% at ss_rlow_cold). The string top sits near 1.29 V there, and the
-mirror's source resistors take 0.13 V of the 0.31 V left above it, so the
-four string cascodes run in triode at 1.6 V and the string's current follows
-the supply. Node D comes within 0.13 V of its window's top (VDD - 0.3 V) at
-ss_rlow_cold and ss_rlow_hot, the least of every case.
+The smallest margins are at slow devices and low resistors. At ss_rlow_hot
+the wake-up of 3.35 us is the slowest of every case. READY rises at
+3.45 us, only 0.09 us after it, and while READY is high the outputs stay
+within 0.78% of their final values, the largest error of every case,
+against the 5% that READY promises. Its regulation of 0.38% is mostly the
+supply term (0.28%, against 0.014% at ss_rlow_cold), because the string's
+cascodes have the least headroom there. Before the headroom fix of design
+failure 1.25 the same case gave 1.23%, of which 1.13% was the supply term.
 
-The first run of these cases found the loop in a second state at slow
-devices, 1.6 V and nominal or low resistors, with 19 to 22 uA at the output
-(design failure 1.9). After the fix, the drift and startup benches were run
-once more at ss_rlow_cold and ss_rlow_hot below the specification's range,
-to measure the margin to that state. With the mirror's source resistors the
-loop stays on its working point at 1.6 V, but at 1.55 V it reaches the
-second state at 125 C (15.7 uA, with D above its window), and at 1.5 V as
-well (15.3 uA). Without the resistors it stayed on the working point at
-1.5 V. The margin below the supply range is therefore about 50 mV at slow
-devices, low resistors and 125 C (design failure 1.16).
+Every case holds its working point down to 1.5 V. As the supply falls from
+1.6 to 1.5 V, the outputs move most at ss_rlow_cold, where they fall by
+1.50% (12.21 to 12.03 uA), and at ss_rlow_hot, where they rise by 0.50%
+(12.53 to 12.59 uA). At every other case they move by less than 0.1%. The
+regulation from 1.55 V is also worst at ss_rlow_hot, 0.68% against 1.5%.
+Before the fix of design failure 1.25 the same fall raised the output at
+slow devices, low resistors and 125 C from 12.64 to 15.26 uA, with READY
+high.
+
+Node D reaches the top of its window (VDD - 0.3 V) at ss_rlow_cold and
+ss_rlow_hot, where the drift bench finds it 2 mV above the top at 1.6 V,
+the least margin of every case. The larger degeneration of M_F holds D
+about as high as the string top, so that the D load and the string units
+lose headroom together and the loop keeps its balance, which the headroom
+figures above confirm. The next least margin of D is 0.061 V at fs_cold and
+fs_hot.
 
 =====
 5 Run
@@ -312,17 +356,18 @@ with the circuit of this revision.
 
    make crossings
 
-It builds the core's layout and runs ``signoff sim -j 4 crossings/ztcbias.toml
-drift regulation wakeup powerdown startup --corner CASES --samples 0`` once,
-with the 11 cases of section 1, and writes the log to build/crossings.log and
-signoff's own tables to build/crossings/spec/. The runs below the supply
-range in section 4 added ``--at vdd=1.55`` and ``--at vdd=1.5`` at two
-cases.
+It builds the layout of every block and runs ``signoff sim -j 4
+crossings/ztcbias.toml drift regulation wakeup powerdown startup headroom
+--corner CASES --samples 0`` once, with the 11 cases of section 1, and writes
+the log to build/crossings.log and signoff's own tables to
+build/crossings/spec/. The figures above were taken from those records of a
+run made on this revision.
 
 The configuration contains the same cells and benches as the sign-off
-configuration, with the core's layout, and includes the locked limits of the
-macro, whose rows signoff then judges at each case, since ``--corner``
+configuration, with the layout of every block, and includes the locked limits
+of the macro, whose rows signoff then judges at each case, since ``--corner``
 replaces the corners that a row names. Their five corners come with the
-include and are never run, because the run names its cases. The project's
-own rows (overshoot, READY delay) are not included, and their figures are
-read from the log.
+include and are never run, because the run names its cases. The
+configuration also holds the project's rows headroom_state and headroom with
+the same limits as the sign-off. The project's other rows (overshoot, READY
+delay) are not included, and their figures are read from the log.

@@ -28,7 +28,7 @@ output within 9.5 to 10.5 uA over -40 to 125 C and the supply range
 =================
 
 The macro contains the five blocks shown below, each a hand-written SPICE
-subcircuit. The core's IBASE and ICASC outputs feed the bank's diodes
+subcircuit with its own layout (section 1.7). The core's IBASE and ICASC outputs feed the bank's diodes
 directly, so those nets carry the names of the gates that they set (NGATE and
 NCASC). The core's four segment units ISEG0 to ISEG3 enter the trim DAC,
 which passes the code's share of them to NGATE. SUG is the core's start-up
@@ -70,10 +70,15 @@ R is the string's resistance. The loop rests where the pair sinks the one
 unit that is sourced into D. A rise of D raises I_F and both tap voltages,
 and the pair's steep current then grows by more than the unit sourced into
 D, which pulls D back down. The balance at D is therefore negative feedback.
-The source of M_F carries a res_high_po degeneration, which caps the current
-that M_F can draw with D near the supply below what the pair sinks with the
-string top at its limit. This keeps the loop out of a second operating point
-with the string top at the rail (design failures 1.2 and 1.9).
+The source of M_F carries a res_high_po degeneration of about 120 kOhm, six
+segments in series. It caps the current that M_F can draw near 1.2 times its
+working value, below what the pair sinks with the string top at its limit,
+which keeps the loop out of a second operating point with the string top at
+the rail (design failures 1.2 and 1.9). The same drop sets D about as high
+as the string top. When the supply falls below its range, the D load and the
+string units then lose headroom together, and the loop holds its working
+point instead of raising its current to lift the string top (design
+failure 1.25).
 
 At rest the current equals V*/R, where V* is the tap voltage at which the
 pair's composite current meets the string's line. The string's resistance
@@ -83,19 +88,24 @@ temperature at about the same rate, so the current is flat to first order and
 bows over temperature by the residual. The ZTC units are long so that the
 movement of D over temperature changes their current very little.
 
-Node D carries the loop's dominant pole, set by three nfet MOS capacitors of
-16 um by 20 um (about 7 pF). The mirror's units are cascoded. Their cascode
+Node D carries the loop's dominant pole, set by two nfet MOS capacitors of
+16 um by 20 um. The larger degeneration lowers the loop's gain, which slows
+the wake-up and raises the phase margin, so a third unit was removed to keep
+the wake-up inside its limit. The mirror's units are cascoded. Their cascode
 gate is set by a pfet diode fed by a copy of M_F with its own degeneration.
 
 Each mirror unit, the input included, is a wide and short pfet (72/0.35)
-with its own res_high_po source resistor of about 48 kOhm. The unit runs in
-weak inversion, where a threshold error moves its current by gm/I, near
-20 /V. The resistor's drop of about 0.1 V divides that share by 1 + gm·R,
-near 3, and the unit's width and short channel give the same drop back in
-source-gate voltage, so the mirror input keeps its headroom. The absolute
-current rests on the ratios of the string's, the D load's and the bank's
-units, while a threshold error of the input unit moves every output unit
-alike and cancels. Section 7.1 gives the contributions to the current's
+with its own res_high_po source resistor, 0.69 um wide and 50 um long. The
+unit runs in weak inversion, where a threshold error moves its current by
+gm/I, near 20 /V. The resistor's drop of about 0.06 V divides that share by
+1 + gm·R, near 2, and the unit's width and short channel give the same drop
+back in source-gate voltage, so the mirror input keeps its headroom. The
+resistor is half the length first drawn, which divided by near 3, because at
+slow devices, low resistors and 125 C the string top sits near 1.29 V and
+every 60 mV of drop is taken from the string cascodes' headroom (design
+failure 1.25). The absolute current rests on the ratios of the string's, the
+D load's and the bank's units, while a threshold error of the input unit
+moves every output unit alike and cancels. Section 7.1 gives the contributions to the current's
 sigma.
 
 1.3 Start-up
@@ -140,10 +150,13 @@ unit with its gate on NGATE, feeds a pfet diode of 20/2 um, and a pfet of
 18/2 um in the same bin mirrors 0.90 of its current (ITHR) into the
 comparison node. The replica, one sink unit under one cascode unit on NCASC,
 sinks current from that node. Its sink gate RG reaches NGATE through a lag
-of about 0.45 MOhm of res_high_po into a 0.7 pF MOS capacitor and the
-replica's gate, with a time constant near 0.5 us at tt. Once the replica's
-current exceeds ITHR, the comparison node falls, and a six-transistor
-Schmitt inverter drives READY high.
+resistor of res_high_po, 0.35 um wide and 480 um long, into a 0.7 pF MOS
+capacitor and the replica's gate, with a time constant near 0.5 us at tt.
+The resistor is drawn as 32 segments of 15 um, whose heads bring it to
+508 kOhm at tt against 479 kOhm for one device of the same length, so READY
+comes 50 to 95 ns later than with the schematic's single device. Once the
+replica's current exceeds ITHR, the comparison node falls, and a
+six-transistor Schmitt inverter drives READY high.
 
 ITHR and the replica's final current both come from NGATE, so their ratio
 is 0.90 at every trim code, and the comparison does not measure the
@@ -161,22 +174,77 @@ The enable buffer ``en_buf`` is two inverters with 0.5 um channels. It
 presents one inverter input to the pin EN and drives ENB (EN inverted) and
 ENI (EN buffered) to the other blocks.
 
-1.7 Drawn core
-==============
+1.7 Drawn blocks
+================
 
-The core is drawn by a Magic script from the kit's device generators and is
-simulated from its extracted netlist. The trim DAC, the bank, the ready
-detector and the enable buffer are not drawn yet, and are simulated as
-schematics with estimated wire loads. The drawn core occupies 111.06 um by
-209.67 um (23,274 um² from the LVS check, 88 devices) and is shown below.
-Its configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
-core_drift.
+Every block is drawn by its own Magic script in layout/, from the kit's
+device generators, with the device, via and label procedures shared in
+layout/draw.tcl. Every row of the macro is simulated from the extracted
+netlists of the five blocks, with the wire capacitance that the extraction
+gives, and no block is simulated as a schematic. Wire resistance is not
+extracted. The blocks are not yet placed and wired as one cell (section
+10.6).
+
+Each block has its own configuration in signoff/, which checks DRC and LVS
+of the drawn blocks, holds the block's area row and holds its locked row, a
+figure of the whole macro simulated with every block extracted. The blocks are listed
+below, with their drawn sizes, the areas of their bounding boxes and the
+worst figure of each locked row over the five corners, from the release runs
+of section 10.5. The core's row core_drift is simulated on the core alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 12 22 24
+
+   * - Block
+     - Size (um)
+     - Area (um²)
+     - Area limit (um²)
+     - Locked row, limit
+     - Worst figure
+   * - ztc_core
+     - 111.06 by 176.39
+     - 19,574
+     - none
+     - core_drift, ≤ 6%
+     - 4.31% at ff_rhigh (core alone)
+   * - out_bank
+     - 125.25 by 23.44
+     - 2,929.6
+     - 4,500
+     - bank_regulation, ≤ 1.5%
+     - 0.28% at ss_cold
+   * - trim_dac
+     - 51.56 by 70.205
+     - 3,616.9
+     - 4,500
+     - dac_drift at code 0, ≤ 6%
+     - 4.29% at ff_rhigh
+   * - ready_det
+     - 48.14 by 28.07
+     - 1,349.7
+     - 1,600
+     - ready_det_early, ≤ 5%
+     - 0.15% at ff_rhigh
+   * - en_buf
+     - 13.34 by 7.24
+     - 96.6
+     - 150
+     - en_buf_powerdown at ff_hot, ≤ 500 nA
+     - 3.35 nA
+
+1.7.1 Core
+----------
+
+The drawn core occupies 111.06 um by 176.39 um (19,574 um²) and holds 93
+devices, with 12 dummies beside them in the extracted netlist. It is shown
+below.
 
 .. figure:: ztc_core_layout.png
    :width: 600px
    :alt: Layout of the drawn ZTC core
 
-   Drawn core, 111.06 um by 209.67 um.
+   Drawn core, 111.06 um by 176.39 um.
 
 The rows of the core, from the top, are listed below.
 
@@ -187,10 +255,10 @@ The rows of the core, from the top, are listed below.
   injector, its pull-up, sense device and inverter, and the enable switches
   on X, D and the mirror input).
 - The cascode units in the mirror's order, ISEG2's and ISEG3's apart at the
-  right, with the cascode bias diode and two of the D capacitors.
+  right, with the cascode bias diode and the two D capacitors.
 - The ZTC pair between dummies, with M_F and its copy.
-- The string with a dummy segment at each end, the three degeneration
-  resistors and the third D capacitor.
+- The string with a dummy segment at each end, and the degeneration
+  resistors of M_F, its copy and the sense device, six segments each.
 
 The string units and the four units of the untrimmed reference alternate
 about the mirror input and the D load, so both four-unit branches share one
@@ -199,10 +267,53 @@ gradient moves a unit and its resistor alike. Of the reference's units the
 outer pair is IBASE and the inner pair ISEG0 and ISEG1, so each pair also
 stands about the array's centre. ISEG2 and ISEG3 reach NGATE only at codes
 above 0 and above +32, where their match to the other units sets only the
-top of the trim range, which the trim search takes up. The source
-resistors, 100 um long, set the height of the top row and take most of the
-area that the mismatch repair added (the core was 10,103 um² with 24/1
-units and no resistors). The space beside them is not used yet.
+top of the trim range, which the trim search takes up. The mirror units set
+the height of the top row, and the source resistors, 50 um long, stand
+beside them. The core was 10,103 um² with 24/1 units and no resistors.
+
+1.7.2 Output bank
+-----------------
+
+The bank's 16 output sink units and 4 reference sink units stand in two
+rows of 12, with a dummy at each end of each row. Each row reads the same
+from both ends. The reference takes the third and eighth of the ten units
+in both rows, outputs 0 and 3 take the outer places of one row and the
+inner places of the other, and outputs 1 and 2 likewise, so every branch
+has the centroid of the array. The cascodes stand in a row of their own
+under their sinks, in the same order. Each output leaves on its own m3
+track to the right edge, with a VSS shield track between neighbours, and
+the largest extracted coupling from one output to another is 0.25 fF. The
+bank's VDD port is a labelled m3 stub at the block's edge, which the top
+cell must strap.
+
+1.7.3 Trim DAC
+--------------
+
+The 32 divider fingers stand in two columns of 16, with a dummy at each end
+of each column. Bit 4 alternates with the other bits down each column, and
+the right column is the left one turned end for end, so bits 4 to 1 share
+the array's centroid. The steering switches stand in one row under the
+array, the latches and the decoder in four rows below, and the two dump
+diodes side by side.
+
+1.7.4 Ready detector and enable buffer
+--------------------------------------
+
+The ready detector keeps the lag resistor and RG at one end and every
+swinging net (READY, ENI, ENB, CMP and TD) at the other. RG's extracted
+coupling to swinging nets is about 0.11 fF in all, against the 2.5 fF that
+would move the replica by 4% (design review, row 28). The lag resistor is
+32 segments of 15 um (section 1.5). The enable buffer's four devices stand
+in one row.
+
+The four blocks are shown below.
+
+.. figure:: blocks_layout.png
+   :width: 640px
+   :alt: Layout of the output bank, trim DAC, ready detector and enable buffer
+
+   From left to right, the output bank, the trim DAC, the ready detector and
+   the enable buffer, at one scale.
 
 =======
 2 Ports
@@ -280,10 +391,34 @@ sees 2 pF to VSS and is held at 0.9 V through 1 kOhm, and the regulation row
 moves the held voltage from 0.5 V to VDD. An output pin below 0.5 V is
 outside the specified compliance.
 
-The supply must not fall below 1.6 V while EN is high. With slow devices,
-low resistors and 125 C, the core reaches a second operating point near
-15.7 uA at 1.55 V, because the string's cascodes run out of headroom
-(design failure 1.16).
+The specified supply range is 1.6 to 2.0 V, and the figures of section 7
+hold only inside it. Below the range the macro keeps its working point
+without a second state, down to the supplies listed below. Each limit is
+held by a project row at every corner and at -40, 27 and 125 C, and at the
+eleven crossing cases (section 10.3), and the worst figures are from the
+release run of section 10.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 34 20
+
+   * - Lowest supply
+     - VDD
+     - Row and limit
+     - Worst figure
+   * - at which the working point holds (no second state)
+     - 1.5 V
+     - headroom_state, every output within 5% of its value at 1.6 V as
+       VDD falls from 1.6 to 1.5 V, pin at 0.9 V
+     - 1.50% at ss_rlow, -40 C
+   * - at which the regulation of 1.5% holds
+     - 1.55 V
+     - headroom, output change within 1.5% over VDD 1.55 to 2.0 V and pin
+       0.5 V to VDD
+     - 0.68% at ss_rlow, 125 C
+
+Nothing is specified below 1.5 V. READY is not a supply monitor (section
+4.2) and is not deasserted by a dip below the range.
 
 EN must be held low while VDD ramps, until VDD is inside 1.6 to 2.0 V. READY
 compares two currents that come from the same core, and neither is defined
@@ -455,9 +590,8 @@ four NAND gates and two inverters. The logic devices are 1 um long, which
 keeps the leakage of about a hundred gates far below the power-down budget.
 The four segments draw one code-0 reference current (4 Iu) from the supply
 at every code, whether steered or dumped, and the logic draws only leakage.
-The DAC is not drawn yet. Its device footprint, estimated from the netlist
-as each gate grown by 0.5 um on every side, is about 1,940 um² (871 um² of
-gate), against a budget of 4,500 um².
+The drawn DAC occupies 3,616.9 um² against its area row's 4,500 um²
+(section 1.7).
 
 5.2 Interface and timing
 ========================
@@ -502,7 +636,7 @@ from the release run of section 10.5.
      - largest output move after a TRIM write while EN is high, every
        corner
      - 0.1%
-     - 0.00025% at ff_rhigh
+     - 0.0064% at ss_cold
    * - trim_reload
      - held code after the next EN cycle against the code written, every
        corner
@@ -581,77 +715,77 @@ temperature at codes -64 and +63, in % of its mean.
      - Window (uA)
      - Ratio drift (%)
    * - tt
-     - 9.580
+     - 9.576
      - +7
-     - 0.042
+     - 0.002
      - 56
      - 0.791
      - 0.763
-     - 9.887 to 10.104
+     - 9.881 to 10.099
      - 0.008
    * - ss_cold
-     - 8.455
+     - 8.451
      - +25
-     - 0.060
+     - 0.016
      - 38
-     - 0.790
+     - 0.791
      - 0.762
-     - 9.843 to 10.110
-     - 0.020
+     - 9.836 to 10.106
+     - 0.018
    * - ff_hot
-     - 11.320
+     - 11.315
      - -14
-     - 0.172
+     - 0.219
      - 50
      - 0.798
      - 0.757
-     - 9.918 to 10.088
+     - 9.914 to 10.083
      - 0.005
    * - ff_rhigh
-     - 7.663
+     - 7.660
      - +41
-     - 0.161
+     - 0.118
      - 22
      - 0.801
      - 0.754
-     - 9.693 to 10.161
+     - 9.688 to 10.157
      - 0.048
    * - ss_rlow
-     - 12.523
+     - 12.517
      - -25
-     - 0.223
+     - 0.270
      - 39
-     - 0.790
+     - 0.791
      - 0.766
-     - 9.828 to 10.122
+     - 9.824 to 10.117
      - 0.007
    * - tt, 30 samples
-     - 9.484 to 9.766
-     - +4 to +8
-     - 0.391
-     - 55
-     - 0.925
-     - 0.560
-     - 9.813 to 10.179
-     - 0.107
+     - 9.428 to 9.768
+     - +4 to +9
+     - 0.358
+     - 54
+     - 0.947
+     - 0.646
+     - 9.807 to 10.170
+     - 0.140
    * - ff_rhigh, 30 samples
-     - 7.585 to 7.818
+     - 7.538 to 7.815
      - +38 to +43
-     - 0.280
+     - 0.295
      - 20
-     - 0.928
-     - 0.540
-     - 9.626 to 10.216
-     - 0.103
+     - 0.952
+     - 0.632
+     - 9.623 to 10.217
+     - 0.142
    * - ss_rlow, 30 samples
-     - 12.399 to 12.755
-     - -27 to -24
-     - 0.430
+     - 12.330 to 12.766
+     - -27 to -23
+     - 0.484
      - 37
-     - 0.912
-     - 0.581
-     - 9.765 to 10.213
-     - 0.120
+     - 0.932
+     - 0.658
+     - 9.742 to 10.210
+     - 0.153
    * - Limit
      -
      -
@@ -666,12 +800,12 @@ Every trim row is met at every corner and in every sample. The found codes
 run from -25 at ss_rlow to +41 at ff_rhigh, and from -27 to +43 over the
 samples, so every part keeps at least 20 codes to the nearer end of the
 range. The trimmed window of every output over -40 to 125 C and the
-corner's supply is 9.69 to 10.16 uA over the five corners and 9.63 to
+corner's supply is 9.69 to 10.16 uA over the five corners and 9.62 to
 10.22 uA over the samples, against 9.5 to 10.5 uA. Its narrowest margin is
-at the low end at ff_rhigh, 0.19 uA at the corner and 0.13 uA in its worst
-sample, where the trimmed current falls to 9.69 uA at 125 C from 10.12 uA
+at the low end at ff_rhigh, 0.19 uA at the corner and 0.12 uA in its worst
+sample, where the trimmed current falls to 9.69 uA at 125 C from 10.11 uA
 at the search. Every step lies between 0.75% and 0.80% of the code-0
-current at the corners, and between 0.54% and 0.93% over the samples,
+current at the corners, and between 0.63% and 0.95% over the samples,
 where mismatch spreads it.
 No step is negative, so the transfer at 27 C and 1.8 V is monotonic in
 every sample.
@@ -693,21 +827,21 @@ since only the two base units then charge NGATE (design failure 1.23).
    * - stability_trim
      - phase margin of the core loop
      - ≥ 45 deg
-     - 68.5 deg at ss_cold, code -64
+     - 70.6 deg at ss_cold, code -64
    * - startup_trim
      - each output after a slow supply ramp with EN high, referred to code
        0 by (128 + code)/128
      - 7.0 to 13.0 uA
-     - 7.37 uA at ff_rhigh, code -64
+     - 7.36 uA at ff_rhigh, code -64
    * - wakeup_trim
      - EN to every output within 1% of final
      - ≤ 5 us
-     - 3.64 us at ss_cold, code -64
+     - 3.52 us at ss_cold, code -64
    * - ready_early_trim
      - largest distance of an output from its final value while READY is
        high
      - ≤ 5%
-     - 0.20% at ff_rhigh, code +63
+     - 0.19% at ff_rhigh, code -64
    * - regulation_trim
      - output change over supply and pin voltage, tt
      - ≤ 1.5%
@@ -715,7 +849,7 @@ since only the two base units then charge NGATE (design failure 1.23).
    * - quiescent_trim
      - supply current with EN high, outputs excluded, tt
      - ≤ 80 uA
-     - 41.1 uA at code +63
+     - 41.0 uA at code +63
    * - powerdown_trim
      - supply current with EN low and every TRIM pin high (code -1),
        ff_hot
@@ -742,7 +876,7 @@ count of equal fingers. The units and their counts are listed below.
      - Design current
      - Count
    * - pfet mirror unit
-     - 72/0.35 on a 0.69 by 100 um res_high_po, under an 8/1 cascode
+     - 72/0.35 on a 0.69 by 50 um res_high_po, under an 8/1 cascode
      - 2.5 uA
      - M_F input 1, D load 1, string 4, IBASE 2, ISEG0 to ISEG3 1 each,
        ICASC 1
@@ -764,8 +898,8 @@ The string is 20 equal res_high_po segments, 1.41 um wide and 23.65 um long,
 about 5.7 kOhm each and 115 kOhm in all at 27 C with the kit's typical sheet.
 M_HI's gate is on the top and M_LO's on S10, at half the top's voltage. The
 width keeps the poly's width variation small against the sheet's own spread.
-M_F's degeneration is four res_high_po segments 0.35 um wide and 19.1 um
-long, about 80 kOhm at 27 C, and the two copies of M_F carry the same.
+M_F's degeneration is six res_high_po segments 0.35 um wide and 19.1 um
+long, about 120 kOhm at 27 C, and the two copies of M_F carry the same.
 
 The injector (pfet 1.26/2 um) is released on M_F's current, sensed by a copy
 of M_F, against a pull-up pfet of 0.42/12 um. Sensing M_F's current instead
@@ -794,15 +928,14 @@ mismatch sigma to 1% at typical.
 7 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run --release`` on
-signoff/ztcbias.toml and signoff/ztc_core.toml at this revision
-(section 10.5). Every row of the
-macro runs on the extracted netlist of the drawn core, with the enable
-buffer, the trim DAC, the bank and the ready detector as schematics with
-estimated wire loads. The rows whose source is the model come from the
-Verilog-A model of section 9, fitted in the same run. Each row is held at
-code 0 and at the five corners listed below unless it names fewer corners
-or other conditions. The trim rows are held at each corner's found code,
+The figures below come from ``signoff run --release`` on the six
+configurations in signoff/ at this revision (section 10.5). Every row of the
+macro runs on the extracted netlists of all five drawn blocks, with the wire
+capacitance that the extraction gives, and no block is simulated as a
+schematic. The core's own row runs on the extracted core alone. The rows
+whose source is the model come from the Verilog-A model of section 9,
+fitted in the same run. Each row is held at code 0 and at the five corners
+listed below unless it names fewer corners or other conditions. The trim rows are held at each corner's found code,
 searched at 27 C and 1.8 V, and the rows ending in _trim at codes -64 and
 +63. The rows of a mismatch run are held in each of 30 fixed-seed samples
 at tt, and the trim's also at ff_rhigh and ss_rlow.
@@ -859,24 +992,27 @@ run and the rows held at several codes.
 
 .. include:: characteristics.rst
 
-Every binding row is met, and so is every row of the trim. The stretch row
-drift_stretch is missed, with 4.28% at ff_rhigh against 3%, and the stretch
-row wakeup_fast with 3.15 us at ss_cold against 2 us. Neither gates
+Every binding row is met, and so is every row of the trim, both headroom
+rows and the locked row and area row of each drawn block. The stretch row
+drift_stretch is missed, with 4.29% at ff_rhigh against 3%, and the stretch
+row wakeup_fast with 2.95 us at ss_cold against 2 us. Neither gates
 anything. Design failures 1.7 and 1.9 give the attempts to centre the
 drift's vertex, 1.15 and 1.23 those to shorten the wake-up, and the
-crossing results (Crossing cases, section 1) show every binding limit met at
-the eleven crossings of the specification's ranges on the macro before the
-trim.
+crossing results (Crossing cases, section 3) show every binding row and
+both headroom rows met at the eleven crossings of the specification's
+ranges, with every block extracted (section 10.3).
 
-The untrimmed current spans 7.37 uA at ff_rhigh to 12.58 uA at ss_rlow,
+The untrimmed current spans 7.37 uA at ff_rhigh to 12.57 uA at ss_rlow,
 which uses most of the specification's window of 7.0 to 13.0 uA. The sheet
 resistance of the string takes about three quarters of that spread (design
 failure 1.8). Over the mismatch of a part the rows iout_low_mc and
 iout_high_mc hold the mean less and plus three sigma of 30 samples,
-7.23 uA at ff_rhigh and 12.86 uA at ss_rlow. The sigma of the current is
-0.64% and 0.62% of its mean there. After trim, every output of the 30
-samples of the trim rows at tt, ff_rhigh and ss_rlow lies within 9.63 to
-10.22 uA over temperature (section 5.4).
+7.14 uA at ff_rhigh and 12.89 uA at ss_rlow. The sigma of the current is
+0.87% and 0.84% of its mean there, against 0.64% and 0.62% with the source
+resistors at full length, since the halved resistors divide each mirror
+unit's threshold error by about 2 instead of 3 (design failure 1.25). After
+trim, every output of the 30 samples of the trim rows at tt, ff_rhigh and
+ss_rlow lies within 9.62 to 10.22 uA over temperature (section 5.4).
 
 7.1 Mismatch contributions
 ==========================
@@ -888,12 +1024,14 @@ a time. Every device outside the group carries a very large ``mult``, which
 in the kit's models divides only the mismatch term, so the group keeps its
 draws and the rest of the circuit stays nominal. The drift bench's
 temperature sweep is then run for each of the sign-off's seeds 1 to 30
-(``make contributions``, benches/contributions.py, outside CI), on the
-extracted core with the other blocks as schematic. The table below was made
-before the trim was added, when the core still had its ITHR unit and its
+(``make contributions``, benches/contributions.py, outside CI). The table
+below was made before the trim was added, on the extracted core with the
+other blocks as schematic, when the core still had its ITHR unit and its
 four bank units fed NGATE directly. Those four units are now IBASE, ISEG0
 and ISEG1, which reach NGATE together at code 0, so the table is the split
-of the untrimmed current. It has not been run again on the trimmed macro.
+of the untrimmed current. It has not been run again since, neither on the
+trimmed macro nor with the mirror's source resistors halved, which raised
+the sigma at ss_rlow from 0.62% to 0.84% (section 7).
 
 .. include:: contributions.rst
 
@@ -926,8 +1064,8 @@ resistor corners.
    :alt: Output current over temperature at the five corners
 
 The first wake-up at tt and code 0 is shown below with EN and READY. The
-outputs come within 1% of final 2.18 us after EN, and READY rises at
-3.38 us.
+outputs come within 1% of final 2.11 us after EN, and READY rises at
+3.36 us.
 
 .. figure:: wakeup.png
    :width: 640px
@@ -969,7 +1107,7 @@ the untrimmed model before the trim was added.
    :width: 640px
    :alt: Model drift and current over supply and pin voltage
 
-The drawn core is shown in section 1.7, and the trim's transfer and
+The drawn blocks are shown in section 1.7, and the trim's transfer and
 trimmed window in section 5.4.
 
 =================
@@ -1079,9 +1217,9 @@ timer, transition, absdelay) are not used, since they compile and are wrong.
 
 model/fit.py takes the parameters from simulations of each block alone at
 the run's corner, made by the model bench (benches/model.py) through the
-sign-off's netlist, so the core is its extracted layout. The fit never sees
-the whole-macro sweep that the model is compared with. The block simulations
-are listed below.
+sign-off's netlist, so every block is its extracted layout. The fit never
+sees the whole-macro sweep that the model is compared with. The block
+simulations are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1134,11 +1272,11 @@ The fit of the core law is checked against the core's own IBANK before the
 model is compiled, and the bench prints the largest difference as
 core_fit_pct (0.031% in the release run). The trim law is checked
 in the same way against the DAC's own output at the ten codes, as
-trim_fit_pct (0.0013%). Every fitted weight lies within
-0.6% of its nominal value, the fingers' shares a little above
-2^k/32 and the segments at one unit. pytest tests of fit.py give known
-parameters back from synthetic records, and fail on missing, empty or
-garbled simulation output.
+trim_fit_pct (0.0018%). Every fitted weight lies within 0.6% of its
+nominal value, the fingers' shares a little above 2^k/32 and the segments
+within 0.5% of one unit. pytest tests of fit.py give known parameters back
+from synthetic records, and fail on missing, empty or garbled simulation
+output.
 
 9.4 Agreement with the transistors
 ==================================
@@ -1159,50 +1297,50 @@ transistors of the same run, the steps against the trim bench at tt.
      - Transistors
      - Limit
    * - Largest output current error from -40 to 125 C, code 0
-     - 0.034%
+     - 0.033%
      - reference
      - 1%
    * - Largest output current error, code 0 over temperature and codes
        -64, -1, +1 and +63 at 27 C
-     - 0.079%
+     - 0.080%
      - reference
      - 1%
    * - Drift, -40 to 125 C, code 0
-     - 2.188%
-     - 2.149%
+     - 2.200%
+     - 2.160%
      - 6%
    * - Lowest output current, code 0
-     - 9.371 uA
-     - 9.374 uA
+     - 9.366 uA
+     - 9.369 uA
      - 7.0 uA
    * - Highest output current, code 0
-     - 9.581 uA
-     - 9.580 uA
+     - 9.577 uA
+     - 9.576 uA
      - 13.0 uA
    * - Largest step between adjacent codes
      - 0.786%
      - 0.791%
      - 1.5%
    * - Smallest step between adjacent codes
-     - 0.714%
+     - 0.715%
      - 0.763%
      - 0.01%
    * - Wake-up to 1% of final, code 0
-     - 1.56 us
-     - 2.18 us
+     - 1.44 us
+     - 2.11 us
      - none at tt
    * - EN to READY, code 0
-     - 3.02 us
-     - 3.38 us
+     - 3.06 us
+     - 3.36 us
      - 15 us
 
-The wake-up of the model is 0.62 us short, because the core was fitted into
+The wake-up of the model is 0.68 us short, because the core was fitted into
 the bank alone, with the segments wired straight to NGATE and to a dump,
 while in the macro NGATE also charges the ready detector's lag and
 threshold copy, and the segments pass through the DAC's switches. READY
-follows 0.37 us early for the same reason. The model's smallest step,
-0.714%, falls at a carry of t. Its fitted fingers pass 0.9714 of a segment
-against 31/32 nominal, so the carry adds only 0.0286 of a unit, or 0.714%
+follows 0.30 us early for the same reason. The model's smallest step,
+0.715%, falls at a carry of t. Its fitted fingers pass 0.9714 of a segment
+against 31/32 nominal, so the carry adds only 0.0286 of a unit, or 0.715%
 of the code-0 current's four units, where the transistors' smallest step at
 tt is 0.763%. The model does not follow the transistors in the cases
 listed below.
@@ -1254,10 +1392,10 @@ results below. The map has not been run again on the trimmed model.
 
 Every figure of section 7 comes from the machine's ``signoff`` command, which
 runs the project's testbenches at the corners of section 7, holds each
-figure to its limit and requires zero DRC errors and an LVS match of the
-drawn core. Only a run whose last line reads SIGNOFF PASS is signed off. CI
+figure to its limit and requires zero DRC errors and an LVS match of every
+drawn block. Only a run whose last line reads SIGNOFF PASS is signed off. CI
 runs ``.ci/run``, which runs the pytest tests and then ``signoff run`` on
-both configurations.
+each of the six configurations in signoff/.
 
 10.2 Mismatch
 =============
@@ -1274,25 +1412,76 @@ sample is trimmed by its own search, as a part would be.
 10.3 Crossings
 ==============
 
-The shortest bench of each block was run at eleven crossings of the
-specification's ranges, outside CI (``make crossings``): slow and cold at
-both supply ends, fast and hot at 1.6 V, each resistor corner against the
-opposite transistor corner at both temperature ends, and the skewed sf and
-fs corners at both ends. Every binding limit was met there. The crossing
-results (Crossing cases, section 1) give the cases and figures. They were
-run before the trim was added, on the untrimmed macro, and have not been
-run again with the DAC.
+The shortest bench of each block and the headroom bench were run at eleven
+crossings of the specification's ranges, outside CI (``make crossings``):
+slow and cold at both supply ends, fast and hot at 1.6 V, each resistor
+corner against the opposite transistor corner at both temperature ends, and
+the skewed sf and fs corners at both ends. The run was made on this revision
+with every block extracted and the DAC at code 0. Every binding row and both
+headroom rows were met at all eleven cases. The worst figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 40
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Case
+   * - drift
+     - ≤ 6%
+     - 4.29%
+     - both ff_rhigh cases
+   * - iout_low, iout_high
+     - 7.0 to 13.0 uA
+     - 7.37 to 12.57 uA
+     - both ff_rhigh cases, both ss_rlow cases
+   * - regulation
+     - ≤ 1.5%
+     - 0.38%
+     - ss_rlow_hot
+   * - wakeup
+     - ≤ 5 us
+     - 3.35 us
+     - ss_rlow_hot
+   * - ready_early
+     - ≤ 5%
+     - 0.78%
+     - ss_rlow_hot
+   * - powerdown
+     - ≤ 500 nA
+     - 3.48 nA
+     - sf_hot
+   * - startup
+     - 7.0 to 13.0 uA
+     - 7.37 to 12.53 uA
+     - ff_rhigh_hot, ss_rlow_hot
+   * - headroom_state
+     - ≤ 5%
+     - 1.50%
+     - ss_rlow_cold
+   * - headroom
+     - ≤ 1.5%
+     - 0.68%
+     - ss_rlow_hot
+
+The stretch row drift_stretch is missed at the two ff_rhigh cases, as it is
+at the sign-off corner ff_rhigh. The crossing results (Crossing cases,
+sections 3 and 4) give every case's figures and the margins.
 
 10.4 Planted faults
 ===================
 
 Four faults, each a slip that a designer could make, are planted in a copy
 of the project by the sign-off and must each turn a passing row into a
-failing one. Two are in circuits, the output bank's and the trim DAC's, and
-the DAC's also moves a figure of the model, since the model's weights are
-fitted to the DAC's block run. Two are in the core's layout. Their patches
-state in their first lines that they are deliberate test bugs. They are
-listed below.
+failing one. Every fault patches a block's layout script, and the sign-off
+rebuilds the layout (``make layout``) before it runs the row, so each is
+caught on the extracted netlist. Two are in the layout of the output bank
+and of the trim DAC, and the DAC's also moves a figure of the model, since
+the model's weights are fitted to the DAC's block run. Two are in the
+core's layout. Their patches state in their first lines that they are
+deliberate test bugs. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1302,10 +1491,12 @@ listed below.
      - Slip
      - Row that catches it
    * - bank_cascode_diode_short
-     - the bank's cascode-bias diode drawn at L = 1 um instead of 10 um
-     - regulation (8.97% at ss_cold against 1.5%)
+     - the bank's cascode-bias diode drawn at L = 1 um instead of 10 um in
+       the bank's layout
+     - regulation (8.98% at ss_cold against 1.5%, missed at every corner)
    * - trim_finger_on_bit3
-     - one finger of the DAC's bit-4 group drawn on bit 3, so that bit 4
+     - one finger of the DAC's bit-4 group drawn to bit 3's bus in the
+       DAC's layout, so that bit 4
        passes 15 fingers and bit 3 passes 9, and the current falls by one
        finger from code -49 to -48, -17 to -16, +15 to +16 and +47 to +48
      - trim_step_min (-0.80% at ff_rhigh against 0.01%, below 0 at
@@ -1314,7 +1505,7 @@ listed below.
      - one string cascode unit drawn to D instead of the string top in the
        core's layout, so that the model's fit of the core moves the model's
        current
-     - model_iout_high (24.8 uA against 13 uA)
+     - model_iout_high (20.0 uA against 13 uA)
    * - layout_wrong_branch
      - one string cascode unit drawn to IBASE in the core's layout
      - LVS of the core
@@ -1327,20 +1518,27 @@ layout_wrong_branch in the run of signoff/ztc_core.toml.
 10.5 Release runs
 =================
 
-``signoff run --release`` was run on signoff/ztc_core.toml and then on
-signoff/ztcbias.toml at this revision. Every figure of sections 4, 5, 7, 8
-and 9 comes from them, except where a section names an older run. The last
-lines of both runs are given below.
+``signoff run --release`` was run at this revision on the six
+configurations in signoff/, in the order signoff/en_buf.toml,
+signoff/out_bank.toml, signoff/ready_det.toml, signoff/trim_dac.toml,
+signoff/ztc_core.toml and signoff/ztcbias.toml. Every figure of sections 1.7,
+3, 4, 5, 7, 8 and 9 comes from them, except where a section names an older
+run. Each run ends in SIGNOFF PASS, and the last lines of the six runs are
+given below.
 
 ::
 
-   SIGNOFF PASS ztcbias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS en_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS out_bank: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS ready_det: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS trim_dac: 5 passed; not applicable: lef, rebuilt, goals, faults
    SIGNOFF PASS ztc_core: 6 passed; not applicable: lef, rebuilt, goals
+   SIGNOFF PASS ztcbias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 10.6 Open items
 ===============
 
-signoff/pending holds seven items, listed below. None is a binding row of
+signoff/pending holds three items, listed below. None is a binding row of
 the specification, and each is shown as pending by ``make test``.
 
 .. list-table::
@@ -1350,22 +1548,22 @@ the specification, and each is shown as pending by ``make test``.
    * - Item
      - State
    * - drift_stretch
-     - stretch row, missed with the core extracted, 4.28% at ff_rhigh
+     - stretch row, missed with every block extracted, 4.29% at ff_rhigh
        against 3%. It gates nothing (design failures 1.7 and 1.9).
    * - wakeup_fast
-     - stretch row, missed with the core extracted, 3.15 us at ss_cold
+     - stretch row, missed with every block extracted, 2.95 us at ss_cold
        against 2 us. The dead time is the injector's lift of D and M_F's
        discharge of the mirror's gate, which the trim's two segment units
        load further (design failure 1.23). It gates nothing.
-   * - en_buf, out_bank, ready_det, trim_dac
-     - blocks not drawn yet. Their locked limits (``signoff/*.limits.toml``) and
-       their rows en_buf_powerdown, bank_regulation, ready_det_early and
-       dac_drift have no configuration until they are drawn, and the blocks
-       are simulated as schematics with estimated wire loads.
    * - macro
      - the macro is not drawn as one cell yet, so its locked limits, its
-       pins, its LEF and its row macro_function have no configuration.
+       pins, its LEF and its row macro_function have no configuration. The
+       five blocks are drawn and signed off on their own (section 1.7), and
+       the top cell must place them, wire them and strap the bank's VDD
+       stub.
 
-The second planted fault in a circuit, which the specification asks for
-and which was pending before the trim, is now trim_finger_on_bit3, and its
-item is closed.
+Every block that was listed as not drawn before this revision (en_buf,
+out_bank, ready_det and trim_dac) now has its configuration, and its item
+is closed.
+The second planted fault outside the core, which the specification asks
+for, is trim_finger_on_bit3.

@@ -539,6 +539,10 @@ resistors were kept at 100 um. The margin below the range is about 50 mV at
 that crossing, and the datasheet's operating conditions hold VDD at 1.6 V or
 more.
 
+The half-length resistors were taken up later together with a larger
+degeneration of M_F, which hold the working point down to 1.5 V (design
+failure 1.25).
+
 1.17 Layout of the short mirror units
 =====================================
 
@@ -701,7 +705,12 @@ mismatch rows lost margin: iout_low_mc 7.14 uA and iout_high_mc 12.89 uA in
 30 samples with every block extracted (`signoff run --release`), against
 7.0 and 13.0 uA, where they were 7.23 and 12.86 uA before. The core shrank from
 23,274 to 19,574 um² with the shorter resistor arrays and one C_D unit
-fewer.
+fewer. D now sits about as high as the string top, 0.3 V below VDD at
+1.6 V with slow devices and low resistors, so the drift bench's
+diagnostic d_margin_high_v, the distance of D below VDD - 0.3 V, reads
+-1.8 mV at the crossing cases ss_rlow_cold and ss_rlow_hot. That edge was
+set for the first loop, where D rising there meant a runaway. The headroom
+rows show that the outputs hold at those cases.
 
 1.26 Drawing the bank, ready detector, DAC and enable buffer
 ============================================================

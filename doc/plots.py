@@ -458,7 +458,7 @@ def draw_loop_gain(data):
 def draw_model(data):
     error = (data["model"] - data["macro"]) / data["macro"] * 100
     fig, (top, bottom) = figure(2)
-    top.plot(data["temp"], data["macro"][0] * 1e6, color="black", label="transistors, extracted core")
+    top.plot(data["temp"], data["macro"][0] * 1e6, color="black", label="transistors, every block extracted")
     top.plot(data["temp"], data["model"][0] * 1e6, color="tab:red", linestyle="--",
              label="Verilog-A model")
     top.set_ylabel("IOUT0 (µA)", fontsize=9)

@@ -17,8 +17,9 @@ temperature and supply.
 ## 1 Block diagram
 
 The macro contains five blocks, each a hand-written SPICE subcircuit in
-cells/. The core's IBASE and ICASC outputs feed the bank's diodes directly,
-so those nets carry the names of the gates they set (NGATE and NCASC). The
+cells/ and drawn by its own Magic script in layout/. The core's IBASE and
+ICASC outputs feed the bank's diodes directly, so those nets carry the names
+of the gates they set (NGATE and NCASC). The
 trim DAC passes the code's share of the core's four segment units ISEG0 to
 ISEG3 to NGATE, and the ready detector takes its threshold from NGATE.
 
@@ -64,55 +65,59 @@ and 1.8 V to the code nearest 10.1 uA (datasheet, section 5).
 
 The table below gives the worst figure of each row over the five corners of
 the specification, at code 0, from `signoff run --release` on
-signoff/ztcbias.toml and signoff/ztc_core.toml at this revision. Every row runs on the extracted netlist of the drawn
-core with the other four blocks as schematic, with kit junction areas and
-estimated wire loads. Mismatch rows use 30 fixed-seed samples at tt, except
-the project's rows of the absolute current, which use 30 samples at
-ff_rhigh and ss_rlow. The datasheet gives every row with its least, typical
-and worst figure, the typical curves and the model.
+signoff/ztcbias.toml and signoff/ztc_core.toml at this revision. Every block
+is drawn, and every row runs on the extracted netlists of all five blocks,
+with kit junction areas and the wire capacitance that the extraction gives.
+No block is simulated as a schematic. Mismatch rows use 30 fixed-seed
+samples at tt, except the project's rows of the absolute current, which use
+30 samples at ff_rhigh and ss_rlow. The datasheet gives every row with its
+least, typical and worst figure, the typical curves and the model.
 
 | Row                  | Limit           | Worst figure   | Corner        |
 |----------------------|-----------------|----------------|---------------|
-| drift                | ≤ 6 %           | 4.28 %         | ff_rhigh      |
-| drift_stretch        | ≤ 3 % (stretch) | 4.28 %, missed | ff_rhigh      |
+| drift                | ≤ 6 %           | 4.29 %         | ff_rhigh      |
+| drift_stretch        | ≤ 3 % (stretch) | 4.29 %, missed | ff_rhigh      |
 | iout_low             | ≥ 7.0 uA        | 7.37 uA        | ff_rhigh      |
-| iout_high            | ≤ 13.0 uA       | 12.58 uA       | ss_rlow       |
+| iout_high            | ≤ 13.0 uA       | 12.57 uA       | ss_rlow       |
 | regulation           | ≤ 1.5 %         | 0.28 %         | ss_cold       |
-| mismatch             | sigma ≤ 1 %     | 0.37 %         | tt            |
-| wakeup               | ≤ 5 us          | 3.15 us        | ss_cold       |
-| ready_early          | ≤ 5 %           | 0.14 %         | ff_rhigh      |
-| ready_mismatch       | ≤ 5 %           | 0.20 %         | tt, sample 20 |
-| powerdown            | ≤ 500 nA        | 3.4 nA         | ff_hot        |
+| mismatch             | sigma ≤ 1 %     | 0.35 %         | tt            |
+| wakeup               | ≤ 5 us          | 2.95 us        | ss_cold       |
+| ready_early          | ≤ 5 %           | 0.15 %         | ff_rhigh      |
+| ready_mismatch       | ≤ 5 %           | 0.19 %         | tt, sample 16 |
+| powerdown            | ≤ 500 nA        | 3.35 nA        | ff_hot        |
 | quiescent            | ≤ 80 uA         | 38.8 uA        | tt            |
 | function_typ         | 9.5 to 10.5 uA  | 9.58 uA        | tt            |
 | function             | ≥ 2 cycles      | 2              | every corner  |
-| stability            | ≥ 45 deg        | 68.5 deg       | ss_cold       |
-| stability_mismatch   | ≥ 45 deg        | 74.1 deg       | tt, sample 27 |
+| stability            | ≥ 45 deg        | 70.6 deg       | ss_cold       |
+| stability_mismatch   | ≥ 45 deg        | 74.9 deg       | tt, sample 19 |
 | startup              | 7.0 to 13.0 uA  | 7.37 uA        | ff_rhigh      |
-| startup_mismatch     | 7.0 to 13.0 uA  | 9.45 to 9.80 uA | tt, 30 samples |
-| model                | ≤ 1 %           | 0.034 %        | tt            |
-| core_drift (core)    | ≤ 6 %           | 4.30 %         | ff_rhigh      |
+| startup_mismatch     | 7.0 to 13.0 uA  | 9.41 to 9.78 uA | tt, 30 samples |
+| model                | ≤ 1 %           | 0.033 %        | tt            |
+| core_drift (core)    | ≤ 6 %           | 4.31 %         | ff_rhigh      |
 
 The project adds rows of its own, listed below with their worst figures
 from the same run. Each is met at every corner and in every mismatch sample
-except the stretch row wakeup_fast, which gates nothing.
+except the stretch row wakeup_fast, which gates nothing. The two headroom
+rows are held at every corner and at -40, 27 and 125 C.
 
 | Row                  | Limit            | Worst figure   | Where                   |
 |----------------------|------------------|----------------|-------------------------|
-| iout_low_mc          | ≥ 7.0 uA, 3sigma | 7.23 uA        | ff_rhigh, 30 samples    |
-| iout_high_mc         | ≤ 13.0 uA, 3sigma| 12.86 uA       | ss_rlow, 30 samples     |
-| wakeup_all           | ≤ 5 us           | 3.15 us        | ss_cold                 |
-| wakeup_mismatch      | ≤ 5 us           | 2.25 us        | tt, sample 12           |
-| wakeup_fast          | ≤ 2 us (stretch) | 3.15 us, missed| ss_cold                 |
-| ready_fast           | ≤ 5 us (stretch) | 4.58 us        | ss_cold                 |
-| ready_delay          | ≤ 15 us          | 4.58 us        | ss_cold                 |
-| ready_delay_mismatch | ≤ 15 us          | 3.70 us        | tt, sample 7            |
-| overshoot            | ≤ 10 %           | 0.59 %         | ff_hot                  |
-| overshoot_mismatch   | ≤ 10 %           | 0.00001 %      | tt, sample 19           |
-| model_drift          | ≤ 6 %            | 2.19 %         | tt                      |
+| iout_low_mc          | ≥ 7.0 uA, 3sigma | 7.14 uA        | ff_rhigh, 30 samples    |
+| iout_high_mc         | ≤ 13.0 uA, 3sigma| 12.89 uA       | ss_rlow, 30 samples     |
+| wakeup_all           | ≤ 5 us           | 2.95 us        | ss_cold                 |
+| wakeup_mismatch      | ≤ 5 us           | 2.16 us        | tt, sample 7            |
+| wakeup_fast          | ≤ 2 us (stretch) | 2.95 us, missed| ss_cold                 |
+| ready_fast           | ≤ 5 us (stretch) | 4.43 us        | ss_cold                 |
+| ready_delay          | ≤ 15 us          | 4.43 us        | ss_cold                 |
+| ready_delay_mismatch | ≤ 15 us          | 3.86 us        | tt, sample 21           |
+| overshoot            | ≤ 10 %           | 0.0064 %       | ss_rlow                 |
+| overshoot_mismatch   | ≤ 10 %           | 0.031 %        | tt, sample 21           |
+| headroom_state       | ≤ 5 %            | 1.50 %         | ss_rlow, -40 C          |
+| headroom             | ≤ 1.5 %          | 0.68 %         | ss_rlow, 125 C          |
+| model_drift          | ≤ 6 %            | 2.20 %         | tt                      |
 | model_iout_low, model_iout_high | 7.0 to 13.0 uA | 9.37 to 9.58 uA | tt      |
-| model_trim           | ≤ 1 %            | 0.079 %        | tt, five codes          |
-| model_step_max, model_step_min | 0.01 to 1.5 % | 0.71 to 0.79 % | tt        |
+| model_trim           | ≤ 1 %            | 0.080 %        | tt, five codes          |
+| model_step_max, model_step_min | 0.01 to 1.5 % | 0.72 to 0.79 % | tt        |
 
 The trim rows are listed below from the same run. The search runs at 27 C
 and 1.8 V at each corner's process and passives, and the window is swept
@@ -122,39 +127,60 @@ its own search. Every row is met.
 
 | Row                  | Limit            | Worst figure   | Where                   |
 |----------------------|------------------|----------------|-------------------------|
-| trim_error           | ≤ 1 %            | 0.22 %         | ss_rlow                 |
-| trim_error_mismatch  | ≤ 1 %            | 0.43 %         | ss_rlow, sample 16      |
+| trim_error           | ≤ 1 %            | 0.27 %         | ss_rlow                 |
+| trim_error_mismatch  | ≤ 1 %            | 0.48 %         | ss_rlow, sample 1       |
 | trim_window_low      | ≥ 9.5 uA         | 9.69 uA        | ff_rhigh                |
-| trim_window_low_mismatch | ≥ 9.5 uA     | 9.63 uA        | ff_rhigh, sample 26     |
+| trim_window_low_mismatch | ≥ 9.5 uA     | 9.62 uA        | ff_rhigh, sample 4      |
 | trim_window_high     | ≤ 10.5 uA        | 10.16 uA       | ff_rhigh                |
-| trim_window_high_mismatch | ≤ 10.5 uA   | 10.22 uA       | ff_rhigh, sample 23     |
+| trim_window_high_mismatch | ≤ 10.5 uA   | 10.22 uA       | ff_rhigh, sample 14     |
 | trim_margin          | ≥ 2 codes        | 22             | ff_rhigh                |
-| trim_margin_mismatch | ≥ 2 codes        | 20             | ff_rhigh, sample 25     |
+| trim_margin_mismatch | ≥ 2 codes        | 20             | ff_rhigh, sample 1      |
 | trim_step_max        | ≤ 1.5 %          | 0.80 %         | ff_rhigh                |
-| trim_step_max_mismatch | ≤ 1.5 %        | 0.93 %         | ff_rhigh, sample 20     |
+| trim_step_max_mismatch | ≤ 1.5 %        | 0.95 %         | ff_rhigh, sample 6      |
 | trim_step_min        | ≥ 0.01 %         | 0.75 %         | ff_rhigh                |
-| trim_step_min_mismatch | ≥ 0.01 %       | 0.54 %         | ff_rhigh, sample 4      |
+| trim_step_min_mismatch | ≥ 0.01 %       | 0.63 %         | ff_rhigh, sample 27     |
 | trim_ratio_drift     | ≤ 0.5 %          | 0.048 %        | ff_rhigh                |
-| trim_ratio_drift_mismatch | ≤ 0.5 %     | 0.12 %         | ss_rlow, sample 22      |
-| stability_trim       | ≥ 45 deg         | 68.5 deg       | ss_cold, code -64       |
-| startup_trim         | 7.0 to 13.0 uA   | 7.37 uA        | ff_rhigh, code -64      |
+| trim_ratio_drift_mismatch | ≤ 0.5 %     | 0.15 %         | ss_rlow, sample 2       |
+| stability_trim       | ≥ 45 deg         | 70.6 deg       | ss_cold, code -64       |
+| startup_trim         | 7.0 to 13.0 uA   | 7.36 uA        | ff_rhigh, code -64      |
 | startup_code, startup_code_mismatch | 0 | 0              | every corner, code and sample |
-| wakeup_trim          | ≤ 5 us           | 3.64 us        | ss_cold, code -64       |
-| ready_early_trim     | ≤ 5 %            | 0.20 %         | ff_rhigh, code +63      |
-| trim_write           | ≤ 0.1 %          | 0.00025 %      | ff_rhigh                |
+| wakeup_trim          | ≤ 5 us           | 3.52 us        | ss_cold, code -64       |
+| ready_early_trim     | ≤ 5 %            | 0.19 %         | ff_rhigh, code -64      |
+| trim_write           | ≤ 0.1 %          | 0.0064 %       | ss_cold                 |
 | trim_reload          | 0                | 0              | every corner            |
 | regulation_trim      | ≤ 1.5 %          | 0.50 %         | tt, code +63            |
-| quiescent_trim       | ≤ 80 uA          | 41.1 uA        | tt, code +63            |
-| powerdown_trim       | ≤ 500 nA         | 3.1 nA         | ff_hot, code -1         |
+| quiescent_trim       | ≤ 80 uA          | 41.0 uA        | tt, code +63            |
+| powerdown_trim       | ≤ 500 nA         | 3.06 nA        | ff_hot, code -1         |
+
+Every block is drawn by its own Magic script and has its own sign-off
+configuration, which checks DRC and LVS and holds the block's area row and
+its locked row. The locked rows of the bank, the detector, the buffer and
+the DAC are figures of the whole macro with every block extracted, and
+core_drift is simulated on the core alone. The blocks are listed below with
+their worst figures over the five corners, from `signoff run --release` on
+each configuration at this revision.
+
+| Block     | Size (um)        | Area (um²) | Area row    | Locked row        | Worst figure          |
+|-----------|------------------|------------|-------------|-------------------|-----------------------|
+| ztc_core  | 111.06 × 176.39  | 19,574     | none        | core_drift ≤ 6 %  | 4.31 %, ff_rhigh      |
+| out_bank  | 125.25 × 23.44   | 2,929.6    | ≤ 4,500     | bank_regulation ≤ 1.5 % | 0.28 %, ss_cold |
+| trim_dac  | 51.56 × 70.205   | 3,616.9    | ≤ 4,500     | dac_drift ≤ 6 %, code 0 | 4.29 %, ff_rhigh |
+| ready_det | 48.14 × 28.07    | 1,349.7    | ≤ 1,600     | ready_det_early ≤ 5 % | 0.15 %, ff_rhigh  |
+| en_buf    | 13.34 × 7.24     | 96.6       | ≤ 150       | en_buf_powerdown ≤ 500 nA | 3.35 nA, ff_hot |
 
 The absolute current over mismatch is held by the pfet mirror of the core.
 Each mirror unit is a 72/0.35 pfet on its own res_high_po source resistor,
-which divides the unit's threshold mismatch by about 3 while the mirror
-input keeps 0.46 V at ss_cold, and the bank's sink unit is twice the area
-that output-to-output matching needs. The sigma of the untrimmed current is
-0.62% at ss_rlow and 0.64% at ff_rhigh in the release run, against 1.7%
-before that repair. `make contributions` split that sigma by device group
-before the trim was added (datasheet, section 7.1), and design failure 1.14
+0.69 by 50 um, whose drop of about 0.06 V divides the unit's threshold
+mismatch by about 2 while the mirror input keeps its headroom at ss_cold,
+and the bank's sink unit is twice the area that output-to-output matching
+needs. The resistors were 100 um long and divided by about 3, but at slow
+devices, low resistors and 125 C their drop left the string too little
+headroom below 1.6 V, so they were halved (design failure 1.25). The sigma
+of the untrimmed current is 0.84% at ss_rlow and 0.87% at ff_rhigh in the
+release run, against 1.7% before the mismatch repair, and iout_low_mc and
+iout_high_mc keep 0.14 uA and 0.11 uA to their limits. `make contributions`
+split that sigma by device group before the trim was added and before the
+resistors were halved (datasheet, section 7.1), and design failure 1.14
 gives the attempts.
 
 The drift bench also prints the temperature of the current's extreme
@@ -165,27 +191,38 @@ string accounts for 73% of that spread on a logarithmic scale, the shift of
 the ZTC voltage with the transistor corner for 19%, and the drift within the
 two corners for 8%. The trim takes that spread up after the loop.
 
-The drawn core occupies 111.06 um by 209.67 um (23,274 um² from the LVS
-check), most of it taken by the mirror's source resistors. Its
-configuration, signoff/ztc_core.toml, passes DRC, LVS and its row
-core_drift, and both configurations end with SIGNOFF PASS under
-`--release`. The trim DAC, the bank, the ready detector and the enable
-buffer are simulated as schematics, and signoff/pending lists them with the
-macro as the blocks still to draw, with their locked limits and rows. It
-also holds the two stretch rows, which are missed and gate nothing. Four
-planted faults are caught. A cascode-bias diode drawn short in the output
-bank fails regulation, a DAC finger drawn on the wrong bit fails
-trim_step_min and, through the model's fit to the DAC, model_step_min, a
-string cascode drawn to D in the core's layout moves the model's fitted
-current above 13 uA, and a string cascode wired to the bank in the core's
-layout fails LVS.
+The loop's working point holds down to 1.5 V, and the regulation of 1.5%
+down to 1.55 V, at every corner and crossing case. At slow devices, low
+resistors and 125 C the loop used to leave its working point below 1.6 V,
+with 15.26 uA at 1.5 V and READY high. Three changes fixed it (design
+failure 1.25): the mirror's source resistors at half length, M_F's
+degeneration raised to about 120 kOhm, which caps the runaway and holds D
+about as high as the string top, and two C_D units instead of three, which
+keeps the slower loop's wake-up short. The rows headroom_state and headroom
+hold it at every corner and at -40, 27 and 125 C, and the extracted
+wake-up at ss_cold went from 3.15 to 2.95 us. The specified supply range
+stays 1.6 to 2.0 V.
 
-The shortest bench of each block was also run at 11 crossings of the
-specification's ranges (`make crossings`, outside CI), before the trim was
-added. Every binding limit was met there. At slow devices, low resistors
-and 125 C the core reaches a second operating point at 1.55 V, 50 mV below
-the supply range (design failure 1.16). The crossing results (Crossing
-cases, section 1) give the cases and figures.
+The drawn core occupies 111.06 um by 176.39 um (19,574 um²), of which the
+mirror's row takes the largest part. All six configurations in signoff/,
+one for each drawn block and signoff/ztcbias.toml for the whole macro, end
+with SIGNOFF PASS under `--release`. signoff/pending now holds only the two
+stretch rows, which are missed and gate nothing, and the macro, which is
+not yet placed and wired as one cell with its pins and LEF. Four
+planted faults are caught. A cascode-bias diode drawn short in the bank's
+layout fails regulation, a DAC finger drawn on the wrong bit in the DAC's
+layout fails trim_step_min and, through the model's fit to the DAC,
+model_step_min, a string cascode drawn to D in the core's layout moves the
+model's fitted current above 13 uA, and a string cascode wired to the bank
+in the core's layout fails LVS. Each of these faults patches a layout
+script, and the sign-off rebuilds the layout before it runs the rows.
+
+The shortest bench of each block and the headroom bench were also run at 11
+crossings of the specification's ranges (`make crossings`, outside CI), on
+this revision with every block extracted and the DAC at code 0. Every
+binding row and both headroom rows were met there, and drift_stretch is
+missed at the two ff_rhigh cases. The crossing results (Crossing cases,
+sections 3 and 4) give the cases and figures.
 
 ## 4 Use
 
@@ -198,12 +235,12 @@ The commands below run the macro and its tests from the project's root.
 
 | Command              | Action                                                                 |
 |----------------------|------------------------------------------------------------------------|
-| `make`               | draws the core and runs every bench on the whole macro at tt           |
+| `make`               | draws every block and runs every bench on the whole macro at tt        |
 | `make test`          | runs pytest, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
-| `make layout`        | draws the core with Magic into build/layout/ztc_core.gds               |
-| `make layout-picture`| renders the drawn core to doc/ztc_core_layout.png                      |
-| `make crossings`     | runs the shortest bench of each block at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
-| `make plots`         | redraws the datasheet's curves, its table of figures and the model's parameters from the records of the last `make signoff` |
+| `make layout`        | draws every block with Magic into build/layout/NAME.gds                |
+| `make layout-picture`| renders the core to doc/ztc_core_layout.png and the other four blocks to doc/blocks_layout.png |
+| `make crossings`     | runs the shortest bench of each block and the headroom bench at every crossing case of crossings/ztcbias.toml, outside CI, and writes build/crossings.log |
+| `make plots`         | redraws the datasheet's curves, its tables of figures and the model's parameters from the records of the last `make signoff` |
 | `make model-map`     | fits the model at tt and sweeps it over every degree, supply and pin voltage, outside CI, into doc/model_drift_map.png |
 | `make contributions` | splits the mismatch sigma of the untrimmed current at ss_rlow and ff_rhigh by device group, outside CI, into doc/contributions.rst |
 
@@ -216,7 +253,7 @@ The project's folders are listed below.
 | Folder     | Contents                                                        |
 |------------|-----------------------------------------------------------------|
 | cells/     | the five blocks and the top cell                                |
-| layout/    | Magic script of the core and the script of its picture          |
+| layout/    | Magic script of each block, their shared drawing procedures (draw.tcl) and the script of the pictures |
 | benches/   | ngspice decks and Python measurement scripts, the model bench   |
 | model/     | Verilog-A model, its fit to block simulations and its map       |
 | tests/     | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |

@@ -314,21 +314,16 @@ for {set k 0} {$k < $columns} {incr k} {
     }
 
     # drain columns, sink to cascode
-    set x $drain_low($k)
-    set y $track_y([lindex $device($low) 3])
-    via1 $x $casc_top y
-    rect m2 [expr {$x - $via1_size / 2}] $casc_top [expr {$x + $via1_size / 2}] $y
-    via1 $x $y y
-    via2 $x $y
-    lappend reach([lindex $device($low) 3]) $x
-
-    set x $drain_high($k)
-    set y $track_y([lindex $device($high) 3])
-    via1 $x $casc_top y
-    rect m2 [expr {$x - $via1_size / 2}] $casc_top [expr {$x + $via1_size / 2}] $high_via
-    via1 $x $high_via y
-    via2 $x $y
-    lappend reach([lindex $device($high) 3]) $x
+    foreach sink [list $low $high] x [list $drain_low($k) $drain_high($k)] {
+        set net [lindex $device($sink) 3]
+        set y $track_y($net)
+        set end [expr {$sink eq $low ? $y : $high_via}]
+        via1 $x $casc_top y
+        rect m2 [expr {$x - $via1_size / 2}] $casc_top [expr {$x + $via1_size / 2}] $end
+        via1 $x $end y
+        via2 $x $y
+        lappend reach($net) $x
+    }
 }
 
 # ------------------------------------------------------------------------------

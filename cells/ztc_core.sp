@@ -43,12 +43,12 @@ xrs20  S1   VSS  VSS sky130_fd_pr__res_high_po_1p41 l=23.65
 * ------------------------------------------------------------------------------
 * Feedback device and compensation
 * ------------------------------------------------------------------------------
-* The degeneration (about 120 kOhm) caps the input current near 1.2 times
-* its working value, so when the string top runs out of headroom below
-* 1.6 V the loop cannot run away to a second state. At 80 kOhm, slow
-* devices, low resistors and 125 C gave 15.3 uA at 1.5 V instead of 12.6.
-* It also sets D about as high as the string top, so the D load and the
-* string units lose headroom together.
+* The degeneration (about 120 kOhm) keeps M_F's current from growing much
+* as D rises, and its drop sets D about as high as the string top (1.30
+* against 1.28 V at slow devices, low resistors and 125 C). Below 1.6 V the
+* D load and the string units then lose headroom together, and the loop
+* holds its current instead of running away to lift the string top. At
+* 80 kOhm that case gave 15.3 uA at 1.5 V instead of 12.6.
 * six series segments each, as drawn
 xmf    PIN  D    SF   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrf1   SF   SF1  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
@@ -67,8 +67,9 @@ xrfb5  SFB4 SFB5 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xrfb6  SFB5 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 
 * dominant pole at D
-* Two units hold 73 deg of margin at ss_cold with the larger degeneration.
-* A third one slowed the wake-up at ss_cold to 5.1 us.
+* Two units hold 70.6 deg of margin at ss_cold with the larger
+* degeneration. A third one slowed the schematic's wake-up at ss_cold to
+* 5.1 us.
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd2   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -82,8 +83,8 @@ xcd2   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32
 * 0.45 V at ss_cold. Its 25 um2 of gate keeps the gate capacitance of a
 * 24/1 unit.
 * The resistor is half its first length, because at slow devices and
-* 125 C the string top sits near 1.29 V and each 60 mV of drop is taken
-* from the string's headroom at 1.55 V.
+* 125 C the string top sits near 1.29 V, and the full length's drop of
+* 0.13 V there left the string's cascodes in triode below 1.6 V.
 * The input unit is degenerated like the others, so that every ratio is a
 * count of one unit at every corner and temperature.
 * cascode unit short and wide to keep its overdrive low

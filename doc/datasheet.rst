@@ -71,8 +71,7 @@ unit that is sourced into D. A rise of D raises I_F and both tap voltages,
 and the pair's steep current then grows by more than the unit sourced into
 D, which pulls D back down. The balance at D is therefore negative feedback.
 The source of M_F carries a res_high_po degeneration of about 120 kOhm, six
-segments in series. It caps the current that M_F can draw near 1.2 times its
-working value, below what the pair sinks with the string top at its limit,
+segments in series. It keeps M_F's current from growing much as D rises,
 which keeps the loop out of a second operating point with the string top at
 the rail (design failures 1.2 and 1.9). The same drop sets D about as high
 as the string top. When the supply falls below its range, the D load and the
@@ -101,9 +100,9 @@ gm/I, near 20 /V. The resistor's drop of about 0.06 V divides that share by
 1 + gm·R, near 2, and the unit's width and short channel give the same drop
 back in source-gate voltage, so the mirror input keeps its headroom. The
 resistor is half the length first drawn, which divided by near 3, because at
-slow devices, low resistors and 125 C the string top sits near 1.29 V and
-every 60 mV of drop is taken from the string cascodes' headroom (design
-failure 1.25). The absolute current rests on the ratios of the string's, the
+slow devices, low resistors and 125 C the string top sits near 1.29 V, and
+the full length's drop of 0.13 V there left the string cascodes in triode
+below 1.6 V (design failure 1.25). The absolute current rests on the ratios of the string's, the
 D load's and the bank's units, while a threshold error of the input unit
 moves every output unit alike and cancels. Section 7.1 gives the contributions to the current's
 sigma.

@@ -736,6 +736,14 @@ the sign-off's DRC and LVS. The faults met are listed below with their fixes.
 - The ready detector's turned lag resistor was first placed off centre,
   because its unturned width and height were used, and two m2 shapes of CMP
   left a 0.135 um notch (met2.2).
+- The model bench probed the ready detector's replica and threshold copy
+  by their instance names, which the extraction renumbers, so its threshold
+  fit would have failed once the detector was simulated drawn. It now finds
+  both devices by their nets.
+- The bank's planted fault patched only the schematic, which no longer
+  reaches the extracted simulation, and its context no longer applied. The
+  bank's and the DAC's faults now patch the layout scripts, and the
+  sign-off rebuilds the layout before their rows.
 - The lag resistor drawn as 32 segments of 15 um carries 64 heads, which add
   6% to its value (508 against 479 kOhm at tt). READY comes 50 to 95 ns
   later than with the schematic's single device, and the schematic says so.

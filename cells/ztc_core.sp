@@ -67,8 +67,8 @@ xrfb5  SFB4 SFB5 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xrfb6  SFB5 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 
 * dominant pole at D
-* Two units hold 70.6 deg of margin at ss_cold with the larger
-* degeneration. A third one slowed the schematic's wake-up at ss_cold to
+* Two units hold 71.1 deg of margin at ss_cold with the larger
+* degeneration, on the extracted core. A third one slowed the schematic's wake-up at ss_cold to
 * 5.1 us.
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd2   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58

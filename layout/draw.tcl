@@ -10,7 +10,9 @@ set grid       0.005
 set via1_size  0.26
 set via2_size  0.28
 set via3_size  0.32
+set via4_size  1.18
 set m3_width   0.4
+set m5_width   1.6
 
 # ------------------------------------------------------------------------------
 # Rectangles
@@ -89,16 +91,24 @@ proc via3 {x y} {
     square via3 $x $y $::via3_size
 }
 
-# Stack from li (a contact on li) or m1 up to m2, m3 or m4.
+proc via4 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    square m5 $x $y $::m5_width
+    square via4 $x $y $::via4_size
+}
+
+# Stack from li (a contact on li) or m1 up to m2, m3, m4 or m5.
 proc stack {x y from to {long y}} {
-    set levels {li m1 m2 m3 m4}
+    set levels {li m1 m2 m3 m4 m5}
     set start [lsearch $levels $from]
     set stop [lsearch $levels $to]
     if {$start < 0 || $stop <= $start} {error "no stack from $from to $to"}
     if {$start == 0} {mcon $x $y}
     if {$start <= 1 && $stop >= 2} {via1 $x $y $long}
     if {$start <= 2 && $stop >= 3} {via2 $x $y}
-    if {$stop >= 4} {via3 $x $y}
+    if {$start <= 3 && $stop >= 4} {via3 $x $y}
+    if {$stop >= 5} {via4 $x $y}
 }
 
 # ------------------------------------------------------------------------------
@@ -146,17 +156,19 @@ proc kit_mos {model} {
     return [expr {$flavour eq "" ? "sky130_fd_pr__${type}_01v8" : "sky130_fd_pr__${type}_01v8_$flavour"}]
 }
 
-# One-finger MOS in its own guard ring, gate contact on GATE_SIDE (top or
-# bottom). Probed: the ring's rows and left column, the gate pad's height
-# and the centres of the left and right strips, from the cell's origin.
-proc mos_cell {model w l gate_side} {
+# MOS of NF fingers (default one) in its own guard ring, gate contacts on
+# GATE_SIDE (top or bottom). Probed: the ring's rows and left column, the
+# gate pads' height and the centres of the outer strips, from the cell's
+# origin. With more than one finger, pitch is the distance between strips.
+proc mos_cell {model w l gate_side {nf 1}} {
     set key [list $model $w $l $gate_side]
+    if {$nf != 1} {lappend key $nf}
     if {[info exists ::cell_of($key)]} {return $::cell_of($key)}
     set generator [kit_mos $model]
     set parameters [sky130::${generator}_defaults]
     dict set parameters w $w
     dict set parameters l $l
-    dict set parameters nf 1
+    dict set parameters nf $nf
     dict set parameters topc [expr {$gate_side eq "top"}]
     dict set parameters botc [expr {$gate_side eq "bottom"}]
     lassign [generate $generator $parameters] cell bounds
@@ -168,18 +180,29 @@ proc mos_cell {model w l gate_side} {
     set ring_top [expr {([lindex $top_ring 1] + [lindex $top_ring 3]) / 2}]
     set ring_bottom [expr {([lindex $bottom_ring 1] + [lindex $bottom_ring 3]) / 2}]
     set ring_left [expr {([lindex $side_ring 0] + [lindex $side_ring 2]) / 2}]
+    set span [expr {$nf == 1 ? 0.01 : $x1}]
     if {$gate_side eq "top"} {
-        set pad [extent polycont -0.01 0 0.01 $y1]
+        set pad [extent polycont -$span 0 $span $y1]
     } else {
-        set pad [extent polycont -0.01 $y0 0.01 0]
+        set pad [extent polycont -$span $y0 $span 0]
     }
-    set left [extent m1 $x0 -0.01 -0.01 0.01]
-    set right [extent m1 0.01 -0.01 $x1 0.01]
+    if {$nf == 1} {
+        set left [extent m1 $x0 -0.01 -0.01 0.01]
+        set right [extent m1 0.01 -0.01 $x1 0.01]
+    } else {
+        lassign [extent m1 [expr {$x0 + 0.3}] -0.01 [expr {$x1 - 0.3}] 0.01] low - high
+        set left [list $low 0 [expr {$low + 0.23}] 0]
+        set right [list [expr {$high - 0.23}] 0 $high 0]
+    }
     set ::geometry($cell) [dict create bounds $bounds \
         ring_top $ring_top ring_bottom $ring_bottom ring_left $ring_left \
         pad [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}] \
         left [expr {([lindex $left 0] + [lindex $left 2]) / 2}] \
         right [expr {([lindex $right 0] + [lindex $right 2]) / 2}]]
+    if {$nf != 1} {
+        set outer [dict get $::geometry($cell) right]
+        dict set ::geometry($cell) pitch [expr {2 * $outer / $nf}]
+    }
     set ::cell_of($key) $cell
     return $cell
 }

@@ -5,7 +5,8 @@
 CONFIG     := signoff/ztcbias.toml
 CONFIGS    := $(wildcard signoff/*.toml)
 LIMITS     := $(wildcard signoff/*.limits.toml)
-BENCHES    := function drift regulation quiescent powerdown wakeup stability startup mismatch trim
+BENCHES    := function drift regulation quiescent powerdown wakeup stability startup mismatch trim \
+              noise rejection
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -38,18 +39,20 @@ $(VENV)/installed: requirements.txt
 # Layout
 # ------------------------------------------------------------------------------
 
-# every block script in layout/, each sourcing layout/draw.tcl
-BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+# every block script in layout/, each sourcing layout/draw.tcl, then the
+# whole macro from the blocks' GDS
+BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl layout/ztcbias.tcl,$(wildcard layout/*.tcl))))
 
 layout:
-	@for block in $(BLOCKS); do \
+	@for block in $(BLOCKS) ztcbias; do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl || exit 1; \
 	done
 
-# regenerates the committed doc/ztc_core_layout.png and doc/blocks_layout.png
-# from the built GDS
+# regenerates the committed doc/ztc_core_layout.png, doc/blocks_layout.png
+# and doc/macro_layout.png from the built GDS
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ztc_core.gds doc/ztc_core_layout.png
+	$(PYTHON_EXE) layout/picture.py --pins build/layout/ztcbias.gds doc/macro_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/out_bank.gds build/layout/trim_dac.gds \
 	  build/layout/ready_det.gds build/layout/en_buf.gds doc/blocks_layout.png
 
@@ -69,10 +72,16 @@ pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
+# The configurations run side by side, since the macro's alone takes most of
+# the time and leaves cores idle. Each log is printed once all are done.
 signoff: $(VENV)/installed layout
-	@mkdir -p build; status=0; \
+	@mkdir -p build; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	wait; status=0; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  cat build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "Pending rows (signoff/pending):"; cat signoff/pending; \
@@ -114,6 +123,7 @@ plots: $(VENV)/installed
 	  signoff/ready_det.toml=$(RECORDS)/ready_det/spec/values.csv \
 	  signoff/en_buf.toml=$(RECORDS)/en_buf/spec/values.csv \
 	  signoff/trim_dac.toml=$(RECORDS)/trim_dac/spec/values.csv \
+	  signoff/macro.toml=$(RECORDS)/macro/spec/values.csv \
 	  --out doc/characteristics.rst \
 	  --card $(RECORDS)/ztcbias/spec/model/tt/ztcbias_fit.model --parameters doc/model_parameters.rst \
 	  --corners wakeup_all,ready_fast --corners-out doc/corners.rst

@@ -20,6 +20,7 @@ SOURCES = {
     "out_bank": "every block extracted, bank's configuration",
     "ready_det": "every block extracted, detector's configuration",
     "trim_dac": "every block extracted, DAC's configuration",
+    "macro": "whole macro extracted as one cell",
 }
 MODEL_SOURCE = "model"
 AGREEMENT_SOURCE = "model against extracted core"
@@ -128,7 +129,9 @@ def limit_text(row):
 
 
 def number(value):
-    return "" if value is None else f"{value:.4g}"
+    if value is None:
+        return ""
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def status(row, result):

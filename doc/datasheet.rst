@@ -178,11 +178,12 @@ ENI (EN buffered) to the other blocks.
 
 Every block is drawn by its own Magic script in layout/, from the kit's
 device generators, with the device, via and label procedures shared in
-layout/draw.tcl. Every row of the macro is simulated from the extracted
-netlists of the five blocks, with the wire capacitance that the extraction
-gives, and no block is simulated as a schematic. Wire resistance is not
-extracted. The blocks are not yet placed and wired as one cell (section
-10.6).
+layout/draw.tcl. The top cell ``ztcbias`` places the five blocks from their
+GDS and wires them (section 1.7.5). Every row of signoff/ztcbias.toml is
+simulated from the extracted netlists of the five blocks, and the row
+macro_function from the whole macro extracted as one cell, both with the
+wire capacitance that the extraction gives. No block is simulated as a
+schematic. Wire resistance is not extracted.
 
 Each block has its own configuration in signoff/, which checks DRC and LVS
 of the drawn blocks, holds the block's area row and holds its locked row, a
@@ -202,9 +203,9 @@ of section 10.5. The core's row core_drift is simulated on the core alone.
      - Locked row, limit
      - Worst figure
    * - ztc_core
-     - 111.06 by 176.39
-     - 19,574
-     - none
+     - 103.27 by 85.69
+     - 8,849.2
+     - 12,000
      - core_drift, ≤ 6%
      - 4.31% at ff_rhigh (core alone)
    * - out_bank
@@ -224,40 +225,51 @@ of section 10.5. The core's row core_drift is simulated on the core alone.
      - 1,349.7
      - 1,600
      - ready_det_early, ≤ 5%
-     - 0.15% at ff_rhigh
+     - 0.20% at ff_hot
    * - en_buf
      - 13.34 by 7.24
      - 96.6
      - 150
      - en_buf_powerdown at ff_hot, ≤ 500 nA
-     - 3.35 nA
+     - 3.11 nA
+   * - ztcbias
+     - 127.4 by 190.035
+     - 24,210
+     - 26,000
+     - macro_function, ≥ 2 cycles
+     - 2 at every corner (whole macro extracted)
 
 1.7.1 Core
 ----------
 
-The drawn core occupies 111.06 um by 176.39 um (19,574 um²) and holds 93
-devices, with 12 dummies beside them in the extracted netlist. It is shown
-below.
+The drawn core occupies 103.27 um by 85.69 um (8,849 um²) and holds 93
+devices, with their dummies beside them. It is shown below.
 
 .. figure:: ztc_core_layout.png
    :width: 600px
    :alt: Layout of the drawn ZTC core
 
-   Drawn core, 111.06 um by 176.39 um.
+   Drawn core, 103.27 um by 85.69 um.
 
-The rows of the core, from the top, are listed below.
+Each 72/0.35 mirror unit is drawn as six fingers of 12 um, so that every
+finger stays in the kit's model bin of the whole device (w from 7 to
+100 um at l = 0.35 um), and LVS merges the fingers into the schematic's one
+device. The bands of the core, from the top, are listed below.
 
-- The pfet mirror units with a dummy at each end, the two upper trim
-  segments ISEG2 and ISEG3 set apart at the right end with their own pair
-  of source resistors, the array of the other units' source resistors with
-  a dummy segment at each end, and the start-up and enable devices (the
-  injector, its pull-up, sense device and inverter, and the enable switches
-  on X, D and the mirror input).
-- The cascode units in the mirror's order, ISEG2's and ISEG3's apart at the
-  right, with the cascode bias diode and the two D capacitors.
-- The ZTC pair between dummies, with M_F and its copy.
-- The string with a dummy segment at each end, and the degeneration
-  resistors of M_F, its copy and the sense device, six segments each.
+- The VDD rail, the row of mirror units with a dummy at each end, and
+  under it the row of cascodes, each under its own unit. The two upper trim
+  segments ISEG2 and ISEG3 stand apart at the left end.
+- The source resistors, upright beside the rows, one 50 um segment a unit
+  in the units' order with a dummy segment at each end, and their VDD heads
+  under the rail. ISEG2's and ISEG3's pair stands at the left edge. Each
+  unit's source climbs its own segment in m1 and crosses the row on its own
+  m2 track.
+- One channel of m2 tracks, then the ZTC pair between dummies.
+- The start-up and enable devices together in one row, with the sense
+  device beside M_F and its copy.
+- The string with a dummy segment at each end, the degeneration resistors
+  of M_F, its copy and the sense device, and the two D capacitors, on the
+  VSS rail.
 
 The string units and the four units of the untrimmed reference alternate
 about the mirror input and the D load, so both four-unit branches share one
@@ -266,9 +278,11 @@ gradient moves a unit and its resistor alike. Of the reference's units the
 outer pair is IBASE and the inner pair ISEG0 and ISEG1, so each pair also
 stands about the array's centre. ISEG2 and ISEG3 reach NGATE only at codes
 above 0 and above +32, where their match to the other units sets only the
-top of the trim range, which the trim search takes up. The mirror units set
-the height of the top row, and the source resistors, 50 um long, stand
-beside them. The core was 10,103 um² with 24/1 units and no resistors.
+top of the trim range, which the trim search takes up. The ports leave as
+m3 stubs at the top edge, and IBASE and ICASC also at the bottom edge. The
+core was 19,574 um² with one-finger units and a channel router, and
+10,103 um² before the mirror's source resistors were added (design
+failures 1.14 and 1.27).
 
 1.7.2 Output bank
 -----------------
@@ -282,8 +296,8 @@ has the centroid of the array. The cascodes stand in a row of their own
 under their sinks, in the same order. Each output leaves on its own m3
 track to the right edge, with a VSS shield track between neighbours, and
 the largest extracted coupling from one output to another is 0.25 fF. The
-bank's VDD port is a labelled m3 stub at the block's edge, which the top
-cell must strap.
+bank's VDD port is a labelled m3 stub at the block's edge with no device,
+which the top cell straps to the core's VDD rail.
 
 1.7.3 Trim DAC
 --------------
@@ -313,6 +327,120 @@ The four blocks are shown below.
 
    From left to right, the output bank, the trim DAC, the ready detector and
    the enable buffer, at one scale.
+
+1.7.5 Whole macro
+-----------------
+
+The top cell ``ztcbias`` measures 127.4 um by 190.035 um (24,210 um²) and
+is drawn by layout/ztcbias.tcl, which places the five blocks from their GDS
+and writes the LEF abstract build/layout/ztcbias.lef in the same Magic run.
+The output bank lies along the bottom, with its outputs at the right edge,
+and the core above it. The DAC and the ready detector form the top row. The
+DAC is flipped top to bottom, so that its TRIM latches face the top edge,
+and the ready detector takes the top right corner with its lag resistor and
+RG at its left end, 17 um or more from ENI's column, the nearest wire that
+swings. EN, ENI and ENB reach the detector at the right edge beside its
+switching end, and each
+output leaves the bank on its own m3 track. One channel between the core
+and the top row carries the segment currents, SUG, ENI, ENB, NGATE and
+NCASC on m3 tracks with m4 drops. NGATE, XREF and NCASC run down the left
+edge on m4 to the bank, and ENI and ENB down the right edge. VSS is an m5
+column at the left edge and VDD one at the right edge, each with m5
+fingers across the macro to via stacks on the blocks' own rails. No block
+draws on m5, and only the DAC draws on m4. The macro is shown below with its
+pins.
+
+.. figure:: macro_layout.png
+   :width: 600px
+   :alt: Layout of the whole macro with its pins
+
+   Whole macro, 127.4 um by 190.035 um, with the labels of its pins.
+
+The pins are listed below with their metal and place. Places are in um from
+the macro's lower left corner, and every pin reaches the boundary.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 56
+
+   * - Pin
+     - Metal
+     - Edge
+     - Place
+   * - VDD
+     - met5
+     - right
+     - column x 125.8 to 127.4, y 108.18 to 190.035
+   * - VSS
+     - met5
+     - left
+     - column x 0 to 1.6, y 0 to 173.08
+   * - EN
+     - met3
+     - right
+     - y 125.22 to 125.62
+   * - READY
+     - met2
+     - right
+     - y 173.455 to 173.775
+   * - IOUT0 to IOUT3
+     - met3
+     - right
+     - y 0 to 0.4, 1.4 to 1.8, 2.8 to 3.2 and 4.2 to 4.6
+   * - TRIM0 to TRIM6
+     - met4
+     - top
+     - x 3.835 to 4.235 for TRIM0, each next bit 4.86 further right, to
+       32.995 to 33.395 for TRIM6
+
+The area of each block and of the whole macro is listed below against the
+open SKY130 all-CMOS voltage reference with a four-bit trim,
+sky130_ak_ip__cmos_vref, which measures about 62 by 97 um (about
+6,000 um²) from the placements in its Magic layout. The comparison is by
+area alone. That reference delivers a voltage, and the ZTC core does a
+reference's job and also delivers its current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Part
+     - Area (um²)
+     - Share of the macro
+     - Against the reference
+   * - ztc_core
+     - 8,849
+     - 36.6%
+     - 1.5 times
+   * - out_bank
+     - 2,930
+     - 12.1%
+     -
+   * - trim_dac
+     - 3,617
+     - 14.9%
+     -
+   * - ready_det
+     - 1,350
+     - 5.6%
+     -
+   * - en_buf
+     - 97
+     - 0.4%
+     -
+   * - wiring, straps and free space
+     - 7,368
+     - 30.4%
+     -
+   * - ztcbias, whole macro
+     - 24,210
+     - 100%
+     - 4.0 times
+
+signoff/macro.toml extracts the whole macro as one cell, checks its DRC,
+LVS and LEF and holds macro_function at every corner and macro_area, 24,210
+against 26,000 um². The free space is chiefly beside the ready detector and
+under it, where the DAC's height sets the top row.
 
 =======
 2 Ports
@@ -409,7 +537,7 @@ release run of section 10.5.
      - 1.5 V
      - headroom_state, every output within 5% of its value at 1.6 V as
        VDD falls from 1.6 to 1.5 V, pin at 0.9 V
-     - 1.50% at ss_rlow, -40 C
+     - 1.33% at ss_rlow, -40 C
    * - at which the regulation of 1.5% holds
      - 1.55 V
      - headroom, output change within 1.5% over VDD 1.55 to 2.0 V and pin
@@ -635,7 +763,7 @@ from the release run of section 10.5.
      - largest output move after a TRIM write while EN is high, every
        corner
      - 0.1%
-     - 0.0064% at ss_cold
+     - 0.0065% at ss_cold
    * - trim_reload
      - held code after the next EN cycle against the code written, every
        corner
@@ -759,32 +887,32 @@ temperature at codes -64 and +63, in % of its mean.
      - 9.824 to 10.117
      - 0.007
    * - tt, 30 samples
-     - 9.428 to 9.768
-     - +4 to +9
-     - 0.358
+     - 9.403 to 9.752
+     - +5 to +9
+     - 0.370
      - 54
-     - 0.947
-     - 0.646
-     - 9.807 to 10.170
-     - 0.140
+     - 0.904
+     - 0.571
+     - 9.796 to 10.172
+     - 0.157
    * - ff_rhigh, 30 samples
-     - 7.538 to 7.815
-     - +38 to +43
-     - 0.295
-     - 20
-     - 0.952
-     - 0.632
-     - 9.623 to 10.217
-     - 0.142
+     - 7.522 to 7.800
+     - +37 to +44
+     - 0.268
+     - 19
+     - 0.907
+     - 0.552
+     - 9.602 to 10.217
+     - 0.141
    * - ss_rlow, 30 samples
-     - 12.330 to 12.766
+     - 12.289 to 12.747
      - -27 to -23
-     - 0.484
+     - 0.512
      - 37
-     - 0.932
-     - 0.658
-     - 9.742 to 10.210
-     - 0.153
+     - 0.893
+     - 0.591
+     - 9.753 to 10.230
+     - 0.175
    * - Limit
      -
      -
@@ -796,15 +924,15 @@ temperature at codes -64 and +63, in % of its mean.
      - ≤ 0.5
 
 Every trim row is met at every corner and in every sample. The found codes
-run from -25 at ss_rlow to +41 at ff_rhigh, and from -27 to +43 over the
-samples, so every part keeps at least 20 codes to the nearer end of the
+run from -25 at ss_rlow to +41 at ff_rhigh, and from -27 to +44 over the
+samples, so every part keeps at least 19 codes to the nearer end of the
 range. The trimmed window of every output over -40 to 125 C and the
-corner's supply is 9.69 to 10.16 uA over the five corners and 9.62 to
-10.22 uA over the samples, against 9.5 to 10.5 uA. Its narrowest margin is
-at the low end at ff_rhigh, 0.19 uA at the corner and 0.12 uA in its worst
+corner's supply is 9.69 to 10.16 uA over the five corners and 9.60 to
+10.23 uA over the samples, against 9.5 to 10.5 uA. Its narrowest margin is
+at the low end at ff_rhigh, 0.19 uA at the corner and 0.10 uA in its worst
 sample, where the trimmed current falls to 9.69 uA at 125 C from 10.11 uA
 at the search. Every step lies between 0.75% and 0.80% of the code-0
-current at the corners, and between 0.63% and 0.95% over the samples,
+current at the corners, and between 0.55% and 0.91% over the samples,
 where mismatch spreads it.
 No step is negative, so the transfer at 27 C and 1.8 V is monotonic in
 every sample.
@@ -826,7 +954,7 @@ since only the two base units then charge NGATE (design failure 1.23).
    * - stability_trim
      - phase margin of the core loop
      - ≥ 45 deg
-     - 70.6 deg at ss_cold, code -64
+     - 71.1 deg at ss_cold, code +63
    * - startup_trim
      - each output after a slow supply ramp with EN high, referred to code
        0 by (128 + code)/128
@@ -835,12 +963,12 @@ since only the two base units then charge NGATE (design failure 1.23).
    * - wakeup_trim
      - EN to every output within 1% of final
      - ≤ 5 us
-     - 3.52 us at ss_cold, code -64
+     - 3.86 us at ss_cold, code -64
    * - ready_early_trim
      - largest distance of an output from its final value while READY is
        high
      - ≤ 5%
-     - 0.19% at ff_rhigh, code -64
+     - 0.23% at ff_hot, code +63
    * - regulation_trim
      - output change over supply and pin voltage, tt
      - ≤ 1.5%
@@ -853,7 +981,7 @@ since only the two base units then charge NGATE (design failure 1.23).
      - supply current with EN low and every TRIM pin high (code -1),
        ff_hot
      - ≤ 500 nA
-     - 3.06 nA
+     - 2.82 nA
 
 ================
 6 Design notes
@@ -927,11 +1055,12 @@ mismatch sigma to 1% at typical.
 7 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run --release`` on the six
+The figures below come from ``signoff run --release`` on the seven
 configurations in signoff/ at this revision (section 10.5). Every row of the
 macro runs on the extracted netlists of all five drawn blocks, with the wire
 capacitance that the extraction gives, and no block is simulated as a
-schematic. The core's own row runs on the extracted core alone. The rows
+schematic. The core's own row runs on the extracted core alone, and
+macro_function and macro_area on the whole macro extracted as one cell. The rows
 whose source is the model come from the Verilog-A model of section 9,
 fitted in the same run. Each row is held at code 0 and at the five corners
 listed below unless it names fewer corners or other conditions. The trim rows are held at each corner's found code,
@@ -993,10 +1122,12 @@ run and the rows held at several codes.
 
 Every binding row is met, and so is every row of the trim, both headroom
 rows and the locked row and area row of each drawn block. The stretch row
-drift_stretch is missed, with 4.29% at ff_rhigh against 3%, and the stretch
-row wakeup_fast with 2.95 us at ss_cold against 2 us. Neither gates
+drift_stretch is missed, with 4.29% at ff_rhigh against 3%, the stretch
+row wakeup_fast with 3.37 us at ss_cold against 2 us, and the stretch row
+supply_rejection with 9.74%/V at ss_cold against 1%/V. None gates
 anything. Design failures 1.7 and 1.9 give the attempts to centre the
-drift's vertex, 1.15 and 1.23 those to shorten the wake-up, and the
+drift's vertex, 1.15 and 1.23 those to shorten the wake-up, 1.29 the
+supply rejection's path, and the
 crossing results (Crossing cases, section 3) show every binding row and
 both headroom rows met at the eleven crossings of the specification's
 ranges, with every block extracted (section 10.3).
@@ -1006,12 +1137,12 @@ which uses most of the specification's window of 7.0 to 13.0 uA. The sheet
 resistance of the string takes about three quarters of that spread (design
 failure 1.8). Over the mismatch of a part the rows iout_low_mc and
 iout_high_mc hold the mean less and plus three sigma of 30 samples,
-7.14 uA at ff_rhigh and 12.89 uA at ss_rlow. The sigma of the current is
-0.87% and 0.84% of its mean there, against 0.64% and 0.62% with the source
+7.18 uA at ff_rhigh and 12.97 uA at ss_rlow. The sigma of the current is
+0.90% and 0.84% of its mean there, against 0.64% and 0.62% with the source
 resistors at full length, since the halved resistors divide each mirror
 unit's threshold error by about 2 instead of 3 (design failure 1.25). After
 trim, every output of the 30 samples of the trim rows at tt, ff_rhigh and
-ss_rlow lies within 9.62 to 10.22 uA over temperature (section 5.4).
+ss_rlow lies within 9.60 to 10.23 uA over temperature (section 5.4).
 
 7.1 Mismatch contributions
 ==========================
@@ -1063,8 +1194,8 @@ resistor corners.
    :alt: Output current over temperature at the five corners
 
 The first wake-up at tt and code 0 is shown below with EN and READY. The
-outputs come within 1% of final 2.11 us after EN, and READY rises at
-3.36 us.
+outputs come within 1% of final 2.43 us after EN, and READY rises at
+3.49 us.
 
 .. figure:: wakeup.png
    :width: 640px
@@ -1106,8 +1237,43 @@ the untrimmed model before the trim was added.
    :width: 640px
    :alt: Model drift and current over supply and pin voltage
 
-The drawn blocks are shown in section 1.7, and the trim's transfer and
-trimmed window in section 5.4.
+The noise density of IOUT0 at tt, from ngspice's .noise with the sparse
+solver on the extracted macro and the pin held at 0.9 V, is shown below
+(benches/noise.sp). It is flicker noise up to about 10 kHz, 83.8 pA/√Hz at
+10 Hz and 11.4 pA/√Hz at 1 kHz, and 3.9 pA/√Hz at 100 kHz. In a run made
+before the core was compacted, the bank's sink and reference devices gave
+about two thirds of the noise power at 1 kHz and the core's mirror units
+about a fifth. Integrated from 10 Hz to 100 kHz it is 0.016% of the
+output current at tt and at most 0.019% at ff_rhigh, against the stretch
+row's 0.1%. The poly resistors' thermal noise is present in every run, 1.6
+to 4.3% of the noise power at 1 kHz, most of it from the mirror's source
+resistors, and the row resistor_noise holds it above 0.3%, the least that
+the source resistors of the bank's four reference units must give
+(benches/noise_post.py sums the resistors' parts and fails when none is
+found).
+
+.. figure:: noise.png
+   :width: 640px
+   :alt: Noise density of IOUT0 at tt
+
+The change of IOUT0 for a small signal on VDD, with the pin at 0.9 V, is
+shown below at tt and at ss_cold, the worst corner up to 100 kHz
+(benches/rejection.sp). It is 0.02 to 0.11%/V below a few hundred hertz
+and rises at 20 dB a decade from about 1 kHz, to 6.9%/V at 100 kHz at tt
+and 9.7%/V at ss_cold, against the stretch row's 1%/V, which is missed at
+every corner (design failure 1.29). At 10 MHz it is 172%/V at tt and
+214%/V at ss_cold.
+The supply reaches the bank's NGATE chiefly through the n-wells of the trim
+DAC's fine divider. Since that row gates nothing, the row rejection_point
+fails the run when the bench's outputs leave 7 to 13 uA at its operating
+point or its sweep loses points.
+
+.. figure:: rejection.png
+   :width: 640px
+   :alt: Supply rejection of IOUT0 at tt and ss_cold
+
+The drawn blocks are shown in section 1.7, the whole macro in section
+1.7.5, and the trim's transfer and trimmed window in section 5.4.
 
 =================
 9 Verilog-A model
@@ -1325,19 +1491,19 @@ transistors of the same run, the steps against the trim bench at tt.
      - 0.763%
      - 0.01%
    * - Wake-up to 1% of final, code 0
-     - 1.44 us
-     - 2.11 us
+     - 2.14 us
+     - 2.43 us
      - none at tt
    * - EN to READY, code 0
-     - 3.06 us
-     - 3.36 us
+     - 3.32 us
+     - 3.49 us
      - 15 us
 
-The wake-up of the model is 0.68 us short, because the core was fitted into
+The wake-up of the model is 0.29 us short, because the core was fitted into
 the bank alone, with the segments wired straight to NGATE and to a dump,
 while in the macro NGATE also charges the ready detector's lag and
 threshold copy, and the segments pass through the DAC's switches. READY
-follows 0.30 us early for the same reason. The model's smallest step,
+follows 0.17 us early for the same reason. The model's smallest step,
 0.715%, falls at a carry of t. Its fitted fingers pass 0.9714 of a segment
 against 31/32 nominal, so the carry adds only 0.0286 of a unit, or 0.715%
 of the code-0 current's four units, where the transistors' smallest step at
@@ -1392,9 +1558,10 @@ results below. The map has not been run again on the trimmed model.
 Every figure of section 7 comes from the machine's ``signoff`` command, which
 runs the project's testbenches at the corners of section 7, holds each
 figure to its limit and requires zero DRC errors and an LVS match of every
-drawn block. Only a run whose last line reads SIGNOFF PASS is signed off. CI
-runs ``.ci/run``, which runs the pytest tests and then ``signoff run`` on
-each of the six configurations in signoff/.
+drawn block and of the whole macro. Only a run whose last line reads
+SIGNOFF PASS is signed off. CI runs ``.ci/run``, which runs the pytest tests
+and then ``signoff run`` on each of the seven configurations in signoff/,
+side by side.
 
 10.2 Mismatch
 =============
@@ -1472,15 +1639,15 @@ sections 3 and 4) give every case's figures and the margins.
 10.4 Planted faults
 ===================
 
-Four faults, each a slip that a designer could make, are planted in a copy
+Five faults, each a slip that a designer could make, are planted in a copy
 of the project by the sign-off and must each turn a passing row into a
-failing one. Every fault patches a block's layout script, and the sign-off
+failing one. Every fault patches a layout script, and the sign-off
 rebuilds the layout (``make layout``) before it runs the row, so each is
 caught on the extracted netlist. Two are in the layout of the output bank
 and of the trim DAC, and the DAC's also moves a figure of the model, since
 the model's weights are fitted to the DAC's block run. Two are in the
-core's layout. Their patches state in their first lines that they are
-deliberate test bugs. They are listed below.
+core's layout, and one in the top cell's. Their patches state in their
+first lines that they are deliberate test bugs. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1492,53 +1659,62 @@ deliberate test bugs. They are listed below.
    * - bank_cascode_diode_short
      - the bank's cascode-bias diode drawn at L = 1 um instead of 10 um in
        the bank's layout
-     - regulation (8.98% at ss_cold against 1.5%, missed at every corner)
+     - regulation, missed at every corner
    * - trim_finger_on_bit3
      - one finger of the DAC's bit-4 group drawn to bit 3's bus in the
        DAC's layout, so that bit 4
        passes 15 fingers and bit 3 passes 9, and the current falls by one
        finger from code -49 to -48, -17 to -16, +15 to +16 and +47 to +48
-     - trim_step_min (-0.80% at ff_rhigh against 0.01%, below 0 at
-       every corner) and, in the model, model_step_min (-0.81% at tt)
+     - trim_step_min, below 0 at every corner, and, in the model,
+       model_step_min
    * - string_unit_on_d
      - one string cascode unit drawn to D instead of the string top in the
        core's layout, so that the model's fit of the core moves the model's
        current
-     - model_iout_high (20.0 uA against 13 uA)
+     - model_iout_high (20.05 uA against 13 uA in a run of the model bench
+       on the patched core)
    * - layout_wrong_branch
      - one string cascode unit drawn to IBASE in the core's layout
      - LVS of the core
+   * - macro_trim_pins_swapped
+     - the top cell's TRIM5 and TRIM6 pins drawn on each other's latch
+       inputs
+     - LVS of the whole macro
 
 The DAC's fault is run twice by the sign-off, once for each row that must
-catch it. The faults of signoff/ztcbias.toml were caught in its release run,
-with the figures given in the table from their faulted copies, and
-layout_wrong_branch in the run of signoff/ztc_core.toml.
+catch it. Every fault was caught in the release run of its configuration
+(section 10.5).
 
 10.5 Release runs
 =================
 
-``signoff run --release`` was run at this revision on the six
-configurations in signoff/, in the order signoff/en_buf.toml,
-signoff/out_bank.toml, signoff/ready_det.toml, signoff/trim_dac.toml,
-signoff/ztc_core.toml and signoff/ztcbias.toml. Every figure of sections 1.7,
-3, 4, 5, 7, 8 and 9 comes from them, except where a section names an older
-run. Each run ends in SIGNOFF PASS, and the last lines of the six runs are
-given below.
+``signoff run --release`` was run at this revision on the seven
+configurations in signoff/, in the order signoff/ztcbias.toml,
+signoff/ztc_core.toml, signoff/macro.toml, signoff/out_bank.toml,
+signoff/trim_dac.toml, signoff/ready_det.toml and signoff/en_buf.toml.
+Every figure of sections 1.7, 3, 4, 5, 7, 8 and 9 comes from them, except
+where a section names an older run. signoff/ztcbias.toml was run again
+under ``--release`` after the row rejection_point was added, and gave the
+same figures. The other six runs were made before that row and before one
+comment in cells/ztc_core.sp was corrected. Each run ends in SIGNOFF PASS,
+and the last lines of the seven runs are given below.
 
 ::
 
-   SIGNOFF PASS en_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
-   SIGNOFF PASS out_bank: 5 passed; not applicable: lef, rebuilt, goals, faults
-   SIGNOFF PASS ready_det: 5 passed; not applicable: lef, rebuilt, goals, faults
-   SIGNOFF PASS trim_dac: 5 passed; not applicable: lef, rebuilt, goals, faults
-   SIGNOFF PASS ztc_core: 6 passed; not applicable: lef, rebuilt, goals
    SIGNOFF PASS ztcbias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS ztc_core: 6 passed; not applicable: lef, rebuilt, goals
+   SIGNOFF PASS macro: 7 passed; not applicable: rebuilt, goals
+   SIGNOFF PASS out_bank: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS trim_dac: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS ready_det: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS en_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
 
 10.6 Open items
 ===============
 
-signoff/pending holds three items, listed below. None is a binding row of
-the specification, and each is shown as pending by ``make test``.
+signoff/pending holds three items, listed below. Each is a stretch row,
+none is a binding row of the specification, and each is shown as pending
+by ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -1547,22 +1723,19 @@ the specification, and each is shown as pending by ``make test``.
    * - Item
      - State
    * - drift_stretch
-     - stretch row, missed with every block extracted, 4.29% at ff_rhigh
-       against 3%. It gates nothing (design failures 1.7 and 1.9).
+     - missed with every block extracted, 4.29% at ff_rhigh against 3%
+       (design failures 1.7 and 1.9).
    * - wakeup_fast
-     - stretch row, missed with every block extracted, 2.95 us at ss_cold
-       against 2 us. The dead time is the injector's lift of D and M_F's
-       discharge of the mirror's gate, which the trim's two segment units
-       load further (design failure 1.23). It gates nothing.
-   * - macro
-     - the macro is not drawn as one cell yet, so its locked limits, its
-       pins, its LEF and its row macro_function have no configuration. The
-       five blocks are drawn and signed off on their own (section 1.7), and
-       the top cell must place them, wire them and strap the bank's VDD
-       stub.
+     - missed with every block extracted, 3.37 us at ss_cold against 2 us,
+       and missed at every corner except ss_rlow. The dead time is the
+       injector's lift of D and M_F's discharge of the mirror's gate, which
+       the trim's two segment units load further (design failure 1.23).
+       The compact core's start-up nodes carry less wire, so the injector
+       releases earlier and D climbs the rest of the way on the loop
+       current (design failure 1.27).
+   * - supply_rejection
+     - missed on the extracted macro at every corner, 9.74%/V at ss_cold
+       against 1%/V up to 100 kHz (design failure 1.29).
 
-Every block that was listed as not drawn before this revision (en_buf,
-out_bank, ready_det and trim_dac) now has its configuration, and its item
-is closed.
-The second planted fault outside the core, which the specification asks
-for, is trim_finger_on_bit3.
+The macro, which was the last open item of the specification, is drawn as
+one cell with its pins and LEF, and signoff/macro.toml ends in SIGNOFF PASS.

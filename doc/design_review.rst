@@ -307,9 +307,10 @@ give what was met while building it.
 The core that holds the absolute current at 3 sigma and the plan to draw
 every block were reviewed from netlists, waveforms and layout, at the
 locked corners and through supply dips. The rows below are the findings
-that this landing answers. Design failures 1.25 and 1.26 give the
-attempts. Every figure named is from `signoff run` on the configuration
-named, with every block extracted.
+that the drawing of every block and of the whole macro answers. Design
+failures 1.25 to 1.28 give the attempts. Every figure named is from
+`signoff run --release` on the configuration named, with every block
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +364,29 @@ named, with every block extracted.
        swinging nets is about 0.11 fF in all.
      - ready_det_early (signoff/ready_det.toml) and ready_early and
        ready_mismatch (signoff/ztcbias.toml), with the detector extracted
+   * - 29
+     - The mirror repair more than doubled the core, from 10,103 to
+       22,926 um², nearly four times an open SKY130 all-CMOS reference with
+       trim (sky130_ak_ip__cmos_vref, about 6,000 um²), with about a third
+       of the box holding device footprints.
+     - serious
+     - The 72 um mirror units folded into six fingers of 12 um each, in the
+       model bin of the whole device, the resistor arrays packed at their
+       rule spacing with one segment a unit, and explicit tracks in place
+       of the channel router. C_D stays two MOS capacitors. The core is
+       8,849 um², 1.5 times the reference (design failure 1.27).
+     - core_area (signoff/ztc_core.toml) and every row of
+       signoff/ztcbias.toml with the new extraction, the 3-sigma current
+       rows included (iout_high_mc 12.97 uA against 13.0 uA)
+   * - 30
+     - The area budgets counted gate and resistor body only, while the
+       generators' footprints come to about 7,000 um² for the core, 2,700
+       for the bank and 820 for the ready detector.
+     - serious
+     - Budgets from footprints at a packing near 60%: core 12,000, bank
+       4,500, ready detector 1,600, DAC 4,500, enable buffer 150 and macro
+       26,000 um². The blocks measure 8,849, 2,930, 1,350, 3,617 and 97 um²,
+       and the whole macro 24,210 um², 4.0 times the reference.
+     - the area row of each block's configuration, and macro_area
+       (signoff/macro.toml), with the macro extracted as one cell for
+       macro_function

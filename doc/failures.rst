@@ -747,3 +747,81 @@ the sign-off's DRC and LVS. The faults met are listed below with their fixes.
 - The lag resistor drawn as 32 segments of 15 um carries 64 heads, which add
   6% to its value (508 against 479 kOhm at tt). READY comes 50 to 95 ns
   later than with the schematic's single device, and the schematic says so.
+
+1.27 Compacting the core
+========================
+
+The core was redrawn from 19,574 to 8,849 um² (103.27 um by 85.69 um). The
+72 um mirror units are six fingers of 12 um each, which keeps every finger
+in the kit's model bin of the whole device (w from 7 to 100 um at
+l = 0.35 um), and the channel router gave way to explicit tracks. The
+faults met are listed below with their fixes.
+
+- A loop variable named ``unit`` in the core's script overwrote the shared
+  file's scale ``::unit``, and the build stopped on a value that was not a
+  number. The variable was renamed.
+- With more than one finger the kit's generator gives each finger its own
+  gate pad, each under m1's minimum area (met1.6). One m1 bar now runs
+  across the pads, on PIN for the units and on VDD for the dummies.
+- The dummy segments of the source-resistor array had their top heads under
+  the VDD rail and their ring tied to VSS in li, which shorted VDD to VSS in
+  LVS. The dummies are tied to VDD along their length.
+- C_D's plate strips and the gate pads of the smallest devices came within
+  0.04 um of the rails (met1.2). The strips are joined to the rail, and the
+  gate stacks were moved clear of the strips.
+- The script's own spacing check found ISEG0's drop crossing the D riser.
+  ISEG0 takes the channel's top track.
+
+The same rows were met afterwards, with two costs (`signoff run --release`
+on signoff/ztcbias.toml). The 30-sample figure of iout_high_mc rose from
+12.89 to 12.97 uA against 13.0 uA, while the nominal current at ss_rlow is
+unchanged to five digits (12.572 uA) and the sample sigma is unchanged
+(0.106 uA). The mean of the 30 samples moved by 0.075 uA. Each unit is now
+six devices with their own mismatch draws, so every sample draws
+differently. No run separated this from a layout effect, and the row's
+margin is now 0.03 uA. The wake-up at ss_cold went from 2.95 to 3.37 us
+(3.86 us at code -64), because X and SUG now carry about 13 fF of wire each
+against 52 fF before. The injector now releases with D at 1.06 V instead of
+1.19 V, and D then climbs to its working point on the loop current. The
+schematic alone gives 3.78 us at ss_cold. Wire capacitance was not added
+back, and the stretch row wakeup_fast is now also missed at ff_hot.
+
+1.28 Drawing the whole macro
+============================
+
+The top cell places the five blocks from their GDS and wires them in one
+channel between the core and the top row, with columns at both edges and
+power on m5. DRC and LVS found the faults below.
+
+- Magic's via4 is a contact type drawn with its m4 enclosure, 1.18 um
+  across, not at the 0.8 um cut. Drawn at the cut, every via4 failed
+  via4.1.
+- A stack from m1 or m2 to m5 passes m3 with only the vias' own pads, under
+  m3's minimum area (met3.6). Each such stack gets an m3 pad of 0.5 um.
+- The DAC's ISEG lines end inside the block, short of its right edge, where
+  the top cell began its extensions. LVS left the four segment nets open
+  between the core and the DAC. The extensions now start at each line's
+  own end.
+- With the core's stub places assumed before the compact core was drawn,
+  the ENB riser came 0.02 um from the ready detector's NCASC drop. The
+  script's own check on the m4 columns stopped the build, and the real
+  places leave every column clear.
+
+1.29 Supply rejection
+=====================
+
+The supply rejection of IOUT0 is 5.4 to 9.7 %/V at 100 kHz over the five
+corners, against the stretch limit of 1 %/V (`signoff run --release` on
+signoff/ztcbias.toml, worst at ss_cold). Below a few hundred hertz it is
+0.02 to 0.11 %/V, and it rises at 20 dB a decade from about 1 kHz. At
+100 kHz the core's mirror gate follows VDD closely, but the bank's NGATE
+moves 5.7 mV for 1 V on VDD, as from about 1.2 pF to VDD against the
+7.5 kOhm reference diode. Two diagnostic runs on copies of the extracted
+netlist at tt, made before the core was compacted, located it. With the AC signal taken off the trim DAC's
+supply alone, the figure fell from 7.1 to 0.92 %/V. With it taken off only
+the n-wells of the 32 fine-divider pfets, whose gates sit on XREF, it fell
+to 2.3 %/V. Tying those wells to LIN would remove about two thirds of the
+coupling, but the rest, through the DAC's other devices, still leaves more
+than 1 %/V. Filtering NGATE would slow the wake-up, whose stretch row is
+already missed. No design change was made, and the row stays in
+signoff/pending. It gates nothing.

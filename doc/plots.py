@@ -48,6 +48,11 @@ TRIM_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
 TRIM_FOLDER  = "{corner}_temp_27"
 TRIM_TEMP    = 27.0
 
+# noise.sp's density and rejection.sp's supply sweep, 10 Hz to 10 MHz
+NOISE_CORNER     = "tt"
+REJECTION_BAND   = 100e3   # Hz, the top of the supply_rejection row
+SPOT_FREQUENCIES = (10.0, 1e3, 100e3)
+
 SIZE   = (6.4, 3.6)
 DPI    = 100
 FOOTER = 6.0   # pt
@@ -332,6 +337,53 @@ def read_trim_window(spec, corners=CORNERS):
     return data
 
 
+def read_spectrum(path, name):
+    """Frequency (Hz) and the named real column of a wrdata table over frequency."""
+    columns = read_columns(path, ["frequency", name])
+    ascending(path, columns["frequency"], "frequency")
+    if columns["frequency"][0] <= 0:
+        raise BenchError(f"{path}: a frequency is not positive")
+    if np.iscomplexobj(columns[name]) or np.any(columns[name] <= 0):
+        raise BenchError(f"{path}: {name} is not a positive real value at every frequency")
+    return columns["frequency"], columns[name]
+
+
+def read_noise(spec, corner=NOISE_CORNER):
+    """Frequency (Hz) and IOUT0 noise density (A/sqrt(Hz)) of noise/CORNER/noise_density.txt."""
+    path = Path(spec) / "noise" / corner / "noise_density.txt"
+    freq, density = read_spectrum(path, "density")
+    if not (freq[0] <= SPOT_FREQUENCIES[0] and SPOT_FREQUENCIES[-1] <= freq[-1]):
+        raise BenchError(f"{path} does not span {SPOT_FREQUENCIES[0]:g} "
+                         f"to {SPOT_FREQUENCIES[-1]:g} Hz")
+    return {"freq": freq, "density": density, "corner": corner,
+            "conditions": conditions(corner)}
+
+
+def rejection_peak(freq, rejection, band=REJECTION_BAND):
+    """Largest rejection (%/V) up to BAND, as the supply_rejection row takes it."""
+    inside = freq <= band * (1 + 1e-9)
+    if not np.any(inside):
+        raise BenchError(f"no frequency up to {band:g} Hz")
+    return float(rejection[inside].max())
+
+
+def read_rejection(spec, corners=CORNERS):
+    """Frequency (Hz) and IOUT0 change (%/V) of rejection/CORNER/rejection.txt at tt and
+    at the corner with the largest value up to REJECTION_BAND, found among CORNERS."""
+    curves = {}
+    for corner in corners:
+        path = Path(spec) / "rejection" / corner / "rejection.txt"
+        freq, rejection = read_spectrum(path, "rejection")
+        if freq[-1] < REJECTION_BAND:
+            raise BenchError(f"{path} stops below {REJECTION_BAND:g} Hz")
+        curves[corner] = {"freq": freq, "rejection": rejection,
+                          "peak": rejection_peak(freq, rejection),
+                          "conditions": conditions(corner)}
+    worst = max(curves, key=lambda corner: curves[corner]["peak"])
+    shown = [corner for corner in corners if corner in ("tt", worst)]
+    return {"curves": {corner: curves[corner] for corner in shown}, "worst": worst}
+
+
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
@@ -521,6 +573,40 @@ def draw_trim_window(data):
     return fig
 
 
+def draw_noise(data):
+    fig, (ax,) = figure()
+    freq, density = data["freq"], data["density"] * 1e12
+    ax.loglog(freq, density, color="black")
+    for spot in SPOT_FREQUENCIES:
+        value = np.interp(np.log10(spot), np.log10(freq), density)
+        ax.plot([spot], [value], marker="o", markersize=4, color="tab:red")
+        ax.annotate(f"{value:.3g} pA/√Hz", (spot, value), textcoords="offset points",
+                    xytext=(4, 4), fontsize=7, color="tab:red")
+    # room above the 10 Hz label
+    ax.set_ylim(density.min() / 1.5, density.max() * 2)
+    ax.set_xlabel("Frequency (Hz)", fontsize=9)
+    ax.set_ylabel("IOUT0 noise (pA/√Hz)", fontsize=9)
+    ax.set_title("Output current noise density at "
+                 f"{label(data['corner'], data['conditions'])}, pin at 0.9 V", fontsize=10)
+    return fig
+
+
+def draw_rejection(data):
+    fig, (ax,) = figure()
+    for corner, curve in data["curves"].items():
+        worst = " (worst to 100 kHz)" if corner == data["worst"] else ""
+        ax.loglog(curve["freq"], curve["rejection"], color=COLOURS.get(corner),
+                  label=f"{label(corner, curve['conditions'])}{worst}: "
+                        f"{curve['peak']:.3g} %/V up to 100 kHz")
+    ax.axvline(REJECTION_BAND, color="grey", linestyle="--", linewidth=0.8)
+    ax.set_xlabel("Frequency (Hz)", fontsize=9)
+    ax.set_ylabel("IOUT0 change (%/V)", fontsize=9)
+    ax.set_title("Output current change for a small signal on VDD, pin at 0.9 V",
+                 fontsize=10)
+    ax.legend(fontsize=8, loc="upper left", frameon=False)
+    return fig
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -551,6 +637,9 @@ PLOTS = [
     Plot("trim_window",
          f"trim/{TRIM_FOLDER.format(corner=corner_list(CORNERS))}/{{window,search}}.txt",
          read_trim_window, draw_trim_window),
+    Plot("noise", f"noise/{NOISE_CORNER}/noise_density.txt", read_noise, draw_noise),
+    Plot("rejection", f"rejection/{corner_list(CORNERS)}/rejection.txt",
+         read_rejection, draw_rejection),
 ]
 
 

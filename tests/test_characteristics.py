@@ -194,3 +194,17 @@ def test_corner_table_fails_on_a_missing_corner_or_row():
     with pytest.raises(characteristics.TableError, match="no row absent_row"):
         characteristics.corner_table([("signoff/ztcbias.toml", WAKE)],
                                      ["wakeup_all", "absent_row"], "a run")
+
+
+# ------------------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, text", [
+    (24210.0, "24210"),
+    (8849.2, "8849"),
+    (0.0162835, "0.01628"),
+    (None, ""),
+])
+def test_numbers_keep_four_figures_and_areas_their_digits(value, text):
+    assert characteristics.number(value) == text

@@ -442,3 +442,69 @@ def test_broken_model_table_fails(tmp_path, case, words):
     with pytest.raises(plots.BenchError, match=words):
         plots.read_model(tmp_path)
 
+
+
+# ------------------------------------------------------------------------------
+# Noise and supply rejection
+# ------------------------------------------------------------------------------
+
+def test_noise_density_gives_its_columns(tmp_path):
+    place(tmp_path, "noise/tt/noise_density.txt", "plots_noise_density.txt")
+    data = plots.read_noise(tmp_path)
+    assert data["freq"][0] == 10 and data["freq"][-1] == 1e7
+    assert data["density"][2] == pytest.approx(11e-12)
+    assert data["conditions"] == {"vdd": 1.8, "temp": 27.0}
+
+
+@pytest.mark.parametrize("case, words", [
+    (None, "no table"),
+    ("drift_sweep_empty.txt", "empty table"),
+    ("drift_sweep_garbled.txt", "garbled table"),
+    ("plots_rejection.txt", "no column density"),
+    ("plots_noise_density_zero.txt", "not a positive"),
+    ("plots_sweep_unsorted.txt", "no column frequency"),
+])
+def test_noise_bad_record_fails(tmp_path, case, words):
+    (tmp_path / "noise" / "tt").mkdir(parents=True)
+    if case:
+        place(tmp_path, "noise/tt/noise_density.txt", case)
+    with pytest.raises(BenchError, match=words):
+        plots.read_noise(tmp_path)
+
+
+def rejection_spec(spec, worst=None, case="plots_rejection_high.txt"):
+    for corner in plots.CORNERS:
+        place(spec, f"rejection/{corner}/rejection.txt",
+              case if corner == worst else "plots_rejection.txt")
+    return spec
+
+
+def test_rejection_shows_tt_and_the_worst_corner(tmp_path):
+    data = plots.read_rejection(rejection_spec(tmp_path, worst="ss_cold"))
+    assert data["worst"] == "ss_cold"
+    assert list(data["curves"]) == ["tt", "ss_cold"]
+    # up to 100 kHz only, so the 110 %/V at 1 MHz is left out
+    assert data["curves"]["ss_cold"]["peak"] == pytest.approx(10.0)
+    assert data["curves"]["tt"]["peak"] == pytest.approx(7.0)
+
+
+def test_rejection_worst_at_tt_shows_one_curve(tmp_path):
+    data = plots.read_rejection(rejection_spec(tmp_path, worst="tt"))
+    assert data["worst"] == "tt"
+    assert list(data["curves"]) == ["tt"]
+
+
+@pytest.mark.parametrize("case, words", [
+    (None, "no table"),
+    ("drift_sweep_empty.txt", "empty table"),
+    ("drift_sweep_garbled.txt", "garbled table"),
+    ("plots_rejection_short.txt", "stops below"),
+    ("plots_noise_density.txt", "no column rejection"),
+])
+def test_rejection_bad_record_fails(tmp_path, case, words):
+    rejection_spec(tmp_path, worst="ff_rhigh", case=case or "plots_rejection.txt")
+    if case is None:
+        (tmp_path / "rejection" / "ff_rhigh" / "rejection.txt").unlink()
+    with pytest.raises(BenchError, match=words) as error:
+        plots.read_rejection(tmp_path)
+    assert "ff_rhigh" in str(error.value)

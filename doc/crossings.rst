@@ -104,8 +104,8 @@ than 0.1 nA, 0.02 and 0.01 percentage points, all far inside their limits.
 
 Each block is run by its shortest bench that reaches the figure the
 specification holds it to. The benches are listed below. The whole run of
-11 cases, with the extraction of the five blocks, took about 16 minutes on
-four cores.
+11 cases, with the layout of the five blocks built and extracted, took
+about 8 minutes on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,9 @@ four cores.
        the loop from its zero-current state.
    * - out_bank
      - regulation
-     - A dc sweep of the supply and the pin voltage, with no transient.
+     - A staircase of the pin voltage in a transient at each supply, one
+       step every 4 us, which agrees with a DC sweep within 0.0004% of the
+       current (design failure 1.30).
    * - ready_det
      - wakeup
      - One transient gives the wake-up time and the largest output error
@@ -194,63 +196,63 @@ corner ff_rhigh.
      - 9.91
      - 10.07
      - 0.23
-     - 2.91
-     - 0.123
+     - 3.39
+     - 0.126
      - 0.25
      - 9.93
-     - 0.081
+     - 0.071
      - 0.23
    * - ss_cold_2v0
      - 1.58
      - 9.91
      - 10.07
      - 0.23
-     - 1.79
-     - 0.128
+     - 1.89
+     - 0.112
      - 0.35
      - 9.92
-     - 0.081
+     - 0.071
      - 0.23
    * - ff_hot_1v6
      - 2.83
      - 8.86
      - 9.12
      - 0.22
-     - 2.79
-     - 0.198
-     - 3.15
+     - 3.19
+     - 0.267
+     - 2.95
      - 8.86
-     - 0.014
+     - 0.013
      - 0.22
    * - ss_rlow_cold
      - 2.91
      - 12.21
      - 12.57
      - 0.19
-     - 2.98
-     - 0.154
+     - 3.42
+     - 0.165
      - 0.25
      - 12.21
-     - 1.500
-     - 0.20
+     - 1.327
+     - 0.19
    * - ss_rlow_hot
      - 2.91
      - 12.21
      - 12.57
      - 0.38
-     - 3.35
-     - 0.783
-     - 2.50
+     - 3.79
+     - 1.009
+     - 2.47
      - 12.53
-     - 0.497
+     - 0.502
      - 0.68
    * - ff_rhigh_cold
      - 4.29, stretch missed
      - 7.37
      - 7.69
      - 0.35
-     - 2.72
-     - 0.115
+     - 2.96
+     - 0.132
      - 0.26
      - 7.69
      - 0.019
@@ -260,31 +262,31 @@ corner ff_rhigh.
      - 7.37
      - 7.69
      - 0.26
-     - 2.72
-     - 0.154
-     - 3.15
+     - 3.13
+     - 0.175
+     - 2.95
      - 7.37
-     - 0.016
+     - 0.015
      - 0.26
    * - sf_cold
      - 2.59
      - 8.94
      - 9.17
      - 0.27
-     - 3.02
-     - 0.143
-     - 0.24
+     - 3.54
+     - 0.132
+     - 0.25
      - 9.10
-     - 0.071
+     - 0.064
      - 0.27
    * - sf_hot
      - 2.59
      - 8.94
      - 9.17
      - 0.20
-     - 3.18
-     - 0.267
-     - 3.48
+     - 3.64
+     - 0.391
+     - 3.17
      - 8.94
      - 0.016
      - 0.20
@@ -293,26 +295,26 @@ corner ff_rhigh.
      - 9.80
      - 9.98
      - 0.25
-     - 2.52
-     - 0.126
+     - 2.83
+     - 0.114
      - 0.26
      - 9.87
-     - 0.017
+     - 0.014
      - 0.25
    * - fs_hot
      - 1.80
      - 9.80
      - 9.98
      - 0.18
-     - 2.89
-     - 0.236
-     - 2.40
+     - 3.24
+     - 0.338
+     - 2.39
      - 9.80
      - 0.025
      - 0.18
 
-The wake-up's overshoot stays under 0.03% at every case, the largest being
-0.026% at ss_cold_2v0, against the 10% that the project holds at the
+The wake-up's overshoot stays under 0.02% at every case, the largest being
+0.012% at ff_rhigh_cold, against the 10% that the project holds at the
 sign-off corners.
 
 ===========
@@ -320,17 +322,18 @@ sign-off corners.
 ===========
 
 The smallest margins are at slow devices and low resistors. At ss_rlow_hot
-the wake-up of 3.35 us is the slowest of every case. READY rises at
-3.45 us, only 0.09 us after it, and while READY is high the outputs stay
-within 0.78% of their final values, the largest error of every case,
-against the 5% that READY promises. Its regulation of 0.38% is mostly the
-supply term (0.28%, against 0.014% at ss_rlow_cold), because the string's
-cascodes have the least headroom there. Before the headroom fix of design
-failure 1.25 the same case gave 1.23%, of which 1.13% was the supply term.
+the wake-up of 3.79 us is the slowest of every case. READY rises at 3.76 us,
+0.03 us before the outputs come within 1% of their final values, and while
+READY is high the outputs stay within 1.01% of them, the largest error of
+every case, against the 5% that READY promises. Its regulation of 0.38% is
+mostly the supply term (0.28%, against 0.015% at ss_rlow_cold), because the
+string's cascodes have the least headroom there. Before the headroom fix of
+design failure 1.25 the same case gave 1.23%, of which 1.13% was the supply
+term.
 
 Every case holds its working point down to 1.5 V. As the supply falls from
 1.6 to 1.5 V, the outputs move most at ss_rlow_cold, where they fall by
-1.50% (12.21 to 12.03 uA), and at ss_rlow_hot, where they rise by 0.50%
+1.33% (12.21 to 12.05 uA), and at ss_rlow_hot, where they rise by 0.50%
 (12.53 to 12.59 uA). At every other case they move by less than 0.1%. The
 regulation from 1.55 V is also worst at ss_rlow_hot, 0.68% against 1.5%.
 Before the fix of design failure 1.25 the same fall raised the output at

@@ -1609,15 +1609,15 @@ below.
      - ss_rlow_hot
    * - wakeup
      - ≤ 5 us
-     - 3.35 us
+     - 3.79 us
      - ss_rlow_hot
    * - ready_early
      - ≤ 5%
-     - 0.78%
+     - 1.01%
      - ss_rlow_hot
    * - powerdown
      - ≤ 500 nA
-     - 3.48 nA
+     - 3.17 nA
      - sf_hot
    * - startup
      - 7.0 to 13.0 uA
@@ -1625,7 +1625,7 @@ below.
      - ff_rhigh_hot, ss_rlow_hot
    * - headroom_state
      - ≤ 5%
-     - 1.50%
+     - 1.33%
      - ss_rlow_cold
    * - headroom
      - ≤ 1.5%

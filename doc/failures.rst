@@ -825,3 +825,19 @@ coupling, but the rest, through the DAC's other devices, still leaves more
 than 1 %/V. Filtering NGATE would slow the wake-up, whose stretch row is
 already missed. No design change was made, and the row stays in
 signoff/pending. It gates nothing.
+
+1.30 Regulation sweep too slow in DC
+====================================
+
+`.ci/run` on a clean clone took 32.6 minutes against its 30-minute aim. The
+regulation deck swept the pin voltage by DC at five supplies, and in the
+sign-off's HSPICE mode every one of its 135 points started from a new
+operating point, so one run took 122 to 343 s. The row ran last at ss_rlow
+among the sign-off's rows, and the planted bank fault reran it at every
+corner after them, 477 s more. The deck now steps the pin voltage as a
+staircase in a transient at each supply, one step every 4 us, read after
+3 us at its level, as the trim search does (design failure 1.22). A run
+takes about 15 s. At the five corners and at both trim ends at tt, every
+point agrees with the DC sweep within 0.0004% of the current, and the
+figures of the regulation rows agree to four digits (0.2047 against 0.2046%
+at tt). The bank fault still reads 8.98% at ss_cold.

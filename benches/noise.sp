@@ -80,7 +80,10 @@ noise v(SENSE) vdd dec 20 10 10meg
 setplot noise1
 let density = onoise_spectrum
 wrdata noise_density.txt density
-if length(frequency) <> 121
+* points is set to zero first, so that a run that left no record fails
+let points = 0
+let points = length(frequency)
+if points <> 121
   let working = 0
 else
   if (abs(frequency[0] / 10 - 1) > 1e-6) | (abs(frequency[40] / 1e3 - 1) > 1e-6)

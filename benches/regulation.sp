@@ -98,6 +98,9 @@ foreach supply 1.6 1.7 1.8 1.9 2.0
   wrdata pin_sweep_{$supply}.txt iout0 iout1 iout2 iout3
 
   * a short sweep means the run stopped, and a missing 0.9 V point breaks the reference
+  * points is set to zero first, so that a run that left no record counts
+  * as short instead of keeping the last supply's count
+  let points = 0
   let points = length(iout0)
   let expected = ($supply - 0.5) / 0.05 + 1
   let sweep = "v-sweep"

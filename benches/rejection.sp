@@ -73,7 +73,10 @@ let rejection = 100 * mag(vout0#branch) / (iout_ua * 1e-6)
 wrdata rejection.txt rejection
 
 * 100 Hz, 100 kHz, 1 MHz and 10 MHz at points 20, 80, 100 and 120
-if length(frequency) <> 121
+* points is set to zero first, so that a sweep that left no record fails
+let points = 0
+let points = length(frequency)
+if points <> 121
   let working = 0
 else
   if abs(real(frequency[20]) / 100 - 1) > 1e-6

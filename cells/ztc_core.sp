@@ -68,8 +68,8 @@ xrfb6  SFB5 VSS  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 
 * dominant pole at D
 * Two units hold 71.1 deg of margin at ss_cold with the larger
-* degeneration, on the extracted core. A third one slowed the schematic's wake-up at ss_cold to
-* 5.1 us.
+* degeneration, on the extracted core. A third one slowed the schematic's
+* wake-up at ss_cold to 5.1 us.
 xcd1   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd2   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -87,6 +87,9 @@ xcd2   VSS  D    VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32
 * 0.13 V there left the string's cascodes in triode below 1.6 V.
 * The input unit is degenerated like the others, so that every ratio is a
 * count of one unit at every corner and temperature.
+* The layout draws each 72 um unit as six fingers of 12 um, in the same
+* model bin. The junction areas below are those of one 72 um finger; the
+* extracted netlist, on which every row runs, carries the drawn ones.
 * cascode unit short and wide to keep its overdrive low
 
 * input

@@ -45,7 +45,7 @@ hsense SENSE  0      vout0 1
 .options itl1=500 itl2=200
 
 * KLU, which ngspice 45 can take by default, breaks .noise, so the sparse
-* solver is named here and the log must say "Using SPARSE"
+* solver is named here, and the run's log says "Using SPARSE 1.3"
 .options sparse
 
 .control
